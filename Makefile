@@ -1,9 +1,11 @@
 CONFIG := signoff/cocgain.toml
+CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps clean
+.PHONY: all signoff test unit sim deps layout clean
 
 all: test
 
@@ -13,8 +15,18 @@ deps:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Each script writes its cell, the generated device cells and the GDS into build/layout
+layout:
+	mkdir -p build/layout
+	for script in $(wildcard layout/*.tcl); do \
+		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
+	done
+
+# The limits files are included by the configurations, not run on their own
+signoff: layout
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		signoff run $$config || exit 1; \
+	done
 
 test: unit signoff
 
