@@ -1,4 +1,4 @@
-cocgain loop: loop gain and phase margin in the closed amplifier
+cocgain loop: loop gain by double injection in the closed amplifier, phase and gain margin
 .include $ROOT/design/cocgain.spice
 
 VDD vdd 0 {vdd}
@@ -14,28 +14,59 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
-* The loop is broken in the wire from the R_A / R_B junction to the op-amp input, which drives
-* only a gate, so the voltage injection alone gives the loop gain.
 XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0 net_vin inn_tap net_vout inn cocgain_core
 XNET net_vin inn_tap net_vout 0 cocgain_rnet
 RWINN inn_tap ret 2
 CWTAP inn_tap 0 20f
-VINJ inn ret dc 0 ac 1
 
 RADC vout adc 500
 CADC adc 0 4p
 
-.save v(inn) v(ret)
+* LOOP BREAK
+* inn carries the pair's gate capacitance against the network's source resistance, so the
+* break takes a voltage and a current injection (Middlebrook) rather than the voltage alone.
+VINJ inn ret dc 0 ac 1
+IINJ 0 inn dc 0 ac 0
+
 .control
+* voltage injection
 ac dec 50 1k 1g
-let loopgain = -v(ret)/v(inn)
-let loopdb = db(loopgain)
-let loopph = cph(loopgain)*180/pi
+let tv = -v(ret)/v(inn)
+set voltage_plot = $curplot
+
+* current injection
+alter VINJ ac = 0
+alter IINJ ac = 1
+ac dec 50 1k 1g
+let iv = i(VINJ)
+let ti = iv/(1-iv)
+let tv = {$voltage_plot}.tv
+
+let tloop = (tv*ti-1)/(tv+ti+2)
+let loopdb = db(tloop)
+let loopph = cph(tloop)*180/pi
+settype decibel loopdb
+
 meas ac loop_1k_db FIND loopdb AT=1k
 meas ac fc WHEN loopdb=0 FALL=1
 meas ac phase_fc FIND loopph AT=fc
+meas ac f180 WHEN loopph=-180 FALL=1
+meas ac loop_180_db FIND loopdb AT=f180
 let pm_deg = 180+phase_fc
+let gm_db = -loop_180_db
 let fc_mhz = fc/1e6
-print pm_deg fc_mhz loop_1k_db
+let f180_mhz = f180/1e6
+
+* A curve that comes back up through 0 dB above the crossover shows a resonance
+let above = loopdb gt 0
+let crossings = 0
+let k = 1
+while k < length(above)
+  if above[k] ne above[k-1]
+    let crossings = crossings+1
+  end
+  let k = k+1
+end
+print pm_deg fc_mhz gm_db f180_mhz loop_1k_db crossings
 .endc
 .end

@@ -9,14 +9,14 @@ XM2C kdrain nbias rtop vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=8
 XM2D kdrain nbias rtop vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ K = 4, one unit each
 XMC2 pbias cascode kdrain vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion so kdrain sits 0.17 to 0.25 V, L=4 for gain
 XR1 rtop vss vss sky130_fd_pr__res_high_po_2p85 l=84.7 $ about 9.8 kOhm, sets 5.00 uA in the pbias unit at tt
-XM3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the pbias unit itself, 5 uA at tt
-XM4 pdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM3
-* The LVT cascode shares the pbias gate, and its lower threshold leaves XM4 0.45 to 0.63 V
-* of drain voltage at every corner without a bias line of its own.
+XM3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the pbias unit, 5 uA at tt, W/L 20 for a Vdsat near 80 mV
+XM4 pdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM3
+* The LVT cascode shares the pbias gate, and its lower threshold leaves XM4 about 0.35 V of
+* drain voltage at sf_cold without a bias line of its own.
 XMP4 nbias pbias pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low Vsg at 5 uA
 
 * CASCODE BIAS
-XM9 cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of a pbias unit, about 1.4 uA
+XM9 cascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a fifth of a pbias unit, about 1.4 uA
 XM10 cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long for a Vgs about 0.2 V above that of XMC2
 
 * DECOUPLING
@@ -33,7 +33,7 @@ XC2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Running, pbias - nbias stays below 0.35 V at every corner, start is low and no device conducts.
 XM5 running pbias nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, leaks under 0.1 nA at ff_hot
 XM11 running start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XMS, sinks the kick current while start is high
-XM6 running pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two pbias units, releases once the core carries half the kick
+XM6 running pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two pbias units, releases once the core carries half the kick
 XM7 start running vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, long L for leakage
 XM8 start running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, long L for leakage
 XMS pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 to 8 uA pull-down on pbias, gate at vss when running

@@ -21,8 +21,8 @@ def netlist():
              "* TAIL REPLICA",
              "* The replica's drain sits at the pair's common source, so its Vds takes the supply as the",
              "* tail's does and I_u / I_tail = 6 / 512 holds against vdd.",
-             fet("XTAIL", "tail", "pbias", "vdd", "vdd", "pfet_01v8", 10, 2, "one pbias unit, a sixth of the tail"),
-             fet("XPAIR", "sinkgate", "vcm", "tail", "tail", "pfet_01v8_lvt", 183, 5.5,
+             fet("XTAIL", "tail", "pbias", "vdd", "vdd", "pfet_01v8", 40, 2, "one pbias unit, a sixth of the tail"),
+             fet("XPAIR", "sinkgate", "vcm", "tail", "tail", "pfet_01v8_lvt", 250, 4,
                  "a third of one pair side at the pair's L, so its Vgs follows the pair's")]
     for index in range(DIODES):
         note = "sixteen make 256/3 sink units, I_u = 5 uA x 3/256" if index == 0 else ""
