@@ -1,7 +1,12 @@
 * cocgain: x16 inverting amplifier, top level
 .subckt cocgain vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss
 XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss net_vin inn_tap net_vout inn cocgain_core
-XNET net_vin inn_tap net_vout vss cocgain_rnet
+XNET array_vin inn_tap array_vout vss cocgain_rnet
+
+* Array buses, from the drawn geometry of the network's layout. Extraction gives capacitance
+* only, so their resistance stands here.
+RBUSA net_vin array_vin 0.62
+RBUSB array_vout net_vout 5.6
 
 * Wire from the array's R_A / R_B junction to the op-amp input. The loop-gain bench breaks
 * the loop here, and the Monte Carlo bench swaps the network, so both stay outside the core.

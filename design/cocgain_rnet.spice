@@ -14,10 +14,11 @@ XRB2 b1 b2 vss sky130_fd_pr__res_high_po_2p85 l=170
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_2p85 l=170
 XRB4 b3 b4 vss sky130_fd_pr__res_high_po_2p85 l=170
 
-* Pad, package and bus add about 104 Ohm in series with R_A, so R_B carries 16 times that
-* (1.66 kOhm) and 0.25% more for the loop gain, 1.88 kOhm in all. It is the same poly, so it
-* follows R_A over corners, and the pad's share moves the gain by about +-0.2% there.
-XRC b4 vout vss sky130_fd_pr__res_high_po_2p85 l=15.25
+* Pad, package and bus add about 105 Ohm in series with R_A, so R_B carries 16 times that
+* (1.68 kOhm) and 0.35% more for the loop gain, 1.96 kOhm in all. It is the same poly, so it
+* follows R_A over corners, but the pad does not: its share moves the gain by -0.4% at low R
+* and +0.2% at high R, and the extra 0.1% centres that spread.
+XRC b4 vout vss sky130_fd_pr__res_high_po_2p85 l=15.95
 
 * dummies
 XRD1 vss vss vss sky130_fd_pr__res_high_po_2p85 l=170

@@ -4,7 +4,7 @@ from pathlib import Path
 
 UNITS = 16
 LENGTH = 80
-COMPENSATION = 15.25
+COMPENSATION = 15.95
 MODEL = "sky130_fd_pr__res_high_po_2p85"
 
 
