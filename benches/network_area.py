@@ -6,7 +6,7 @@ from pathlib import Path
 
 NETWORKS = {"cocgain_rnet": "area_um2", "cocgain_rnet_series16": "area_series16_um2"}
 WIDTHS = {"sky130_fd_pr__res_high_po_2p85": 2.85}
-COMPENSATION = "XRC"
+OUTPUT = "vout"
 
 
 class NetlistError(Exception):
@@ -32,9 +32,10 @@ def subcircuits(text):
     return found
 
 
-def unit_area(lines, ground="vss"):
+def unit_area(lines, ground="vss", output=OUTPUT):
     """Area in um2 of the network's active units: dummies (all terminals on ground) and the
-    pad compensation segment are left out, and are returned apart."""
+    pad compensation segment (the one on the output port) are left out, and are returned apart.
+    An extracted netlist renames the instances, so the segment is known by its net, not its name."""
     units = compensation = dummies = 0.0
     for words in lines:
         model = next((word for word in words[1:] if word.lower() in WIDTHS), None)
@@ -47,7 +48,7 @@ def unit_area(lines, ground="vss"):
         terminals = words[1:4]
         if all(node.lower() == ground for node in terminals):
             dummies += area
-        elif words[0].upper() == COMPENSATION:
+        elif any(node.lower() == output for node in terminals[:2]):
             compensation += area
         else:
             units += area

@@ -102,6 +102,13 @@ def test_area_known_netlist():
     assert dummies == pytest.approx(2.85 * 100)
 
 
+def test_area_finds_the_segment_by_its_net():
+    extracted = NETWORK.replace("XRC b1 vout", "X2 vout b1").replace("XRA1", "X0").replace("XRB1", "X1")
+    units, compensation, _ = network_area.unit_area(network_area.subcircuits(extracted)["cocgain_rnet"])
+    assert units == pytest.approx(2.85 * 160)
+    assert compensation == pytest.approx(2.85 * 10)
+
+
 def test_area_of_the_design_networks_is_equal():
     found = network_area.subcircuits(
         (ROOT / "design/cocgain_rnet.spice").read_text() + (ROOT / "design/cocgain_rnet_series16.spice").read_text())
