@@ -20,14 +20,15 @@ XAMP inp inn out outa outb pbias vdd vss cocgain_opamp
 XDAC trim4 trim3 trim2 trim1 trim0 outa outb inp pbias vdd vss cocgain_trimdac
 
 * WIRE LOADS
-* Estimates until the layout exists. Bus resistance in series with R_A counts straight against
-* the gain: 60 um of 2 um met1 plus the via stack to the array is about 4 Ohm.
+* Estimates for the wires between blocks until the top level is drawn. The op-amp and the array
+* are extracted, so their own wiring is not counted here. Bus resistance in series with R_A
+* counts straight against the gain: 60 um of 2 um met1 plus the via stack to the array is
+* about 4 Ohm.
 RWVIN vin net_vin 4
 RWFB out net_vout 3
 RWOUT out vout 1
 RWCM vcm inp 2
 CWVIN vin vss 60f
-CWINN inn vss 10f
 CWINP inp vss 25f
 CWOUT out vss 80f
 CWOUTA outa vss 15f
