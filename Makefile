@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout clean
+.PHONY: all signoff test unit sim deps layout pictures clean
 
 all: test
 
@@ -22,6 +22,12 @@ layout:
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
 	done
 
+# The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py
+pictures: layout
+	for script in $(wildcard layout/*.tcl); do \
+		$(PYTHON_EXE) doc/plot_layout.py $$(basename $$script .tcl) || exit 1; \
+	done
+
 # The limits files are included by the configurations, not run on their own
 signoff: layout
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -36,3 +42,23 @@ sim:
 
 clean:
 	rm -rf build
+
+# Crossed corners, run by hand and kept out of CI. A missed row is recorded in its log, and only
+# a run that gives no value fails the target.
+CROSSED := crossed/cocgain_crossed.toml
+CROSSED_BENCHES := startup psrr gain loop bandwidth
+JOBS ?= 4
+
+.PHONY: crossed
+crossed: layout
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	corners=$$(awk -F'"' '/^\[/ {corner = ($$0 == "[[corner]]")} corner && /^name = / {print $$2}' $(CROSSED)); \
+	test -n "$$corners" || { echo "$(CROSSED) names no corner" >&2; exit 1; }; \
+	for bench in $(CROSSED_BENCHES); do \
+		for corner in $$corners; do echo $$bench $$corner; done; \
+	done | xargs -n 2 -P $(JOBS) sh crossed/run.sh $(CROSSED); \
+	status=$$?; \
+	grep '^row ' build/crossed/*.log | sed 's|^build/crossed/||' >build/crossed/rows.txt; \
+	cat build/crossed/rows.txt; \
+	exit $$status

@@ -24,7 +24,7 @@ XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 
-.save v(vout) v(ramp) v(tempk) v(xdut.xcore.xbias.rtop)
+.save v(vdd) v(vout) v(ramp) v(tempk) v(xdut.xcore.xbias.rtop)
 .save @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 .control
 op
@@ -38,6 +38,7 @@ let tstop = time[length(time)-1]
 let vref = v(xdut.xcore.xbias.rtop)
 let vref_half = 0.5*48.9m*v(tempk)/300.15
 meas tran t_ref WHEN vref=vref_half CROSS=LAST
+meas tran vdd_ref_v FIND v(vdd) AT=$&t_ref
 
 * Output within 5 mV of its final level
 let tavg = tstop-5u
@@ -53,6 +54,13 @@ let settle_us = (settle-ramp_s)*1e6
 if settle_us < 0
   let settle_us = 0
 end
+
+* Settling from the bottom of the supply range
+* A negative figure means that the output had settled before vdd reached 1.62 V. It is kept
+* signed because a clamp at zero would hide the slow ramp again.
+meas tran t_min WHEN v(vdd)=1.62 RISE=1
+let settle_from_min_us = (settle-t_min)*1e6
+
 let last = length(vref)-1
 let vref_mv = vref[last]*1e3
 let leg = @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
@@ -60,6 +68,6 @@ let kick = @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id]
 let leg_ua = leg[last]*1e6
 let startup_branch_na = kick[last]*1e9
 let startup_share_pct = 100*kick[last]/leg[last]
-print settle_us vref_mv leg_ua startup_branch_na startup_share_pct
+print settle_us settle_from_min_us vref_mv leg_ua startup_branch_na startup_share_pct
 .endc
 .end
