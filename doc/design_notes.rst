@@ -25,7 +25,35 @@ Op-amp
 - **Second pole too low.** A second-stage device of L = 4 loaded outb, and the second pole stood
   only 2.9 times above the loop crossover at ff_hot. Fix: L = 2, W = 74.5, for 0.3 dB of A0.
 - **Smaller Miller capacitor.** gm1 is 0.21 mS per side, lower than the plan assumed, so 2.1 pF
-  (not 3 pF) gives the 15 MHz GBW.
+  (not 3 pF) gives the 15 MHz GBW. This was later raised again (see the phase margin note).
+- **Tail in triode at sf_cold.** The kit's sf section holds its slowest pfet_01v8_lvt, and with
+  vcm at 0.7 V the pair's Vsg of 0.76 V put the tail node at 1.46 V (operating point of the
+  whole macro at sf, 1.62 V, -40 C, low R). XM0 had 0.16 V of Vsd against a Vdsat of 0.134 V,
+  and at the 1.57 V ripple trough its output conductance rose from 21 to 74 uS. The DAC's replica
+  tail does the same, so the correction at codes 0 and 31 followed the ripple, and psrr_10k read
+  28.1 dB at code 0. Attempts, each a psrr run on the schematic at sf_cold:
+
+  1. pbias unit from W = 10 to W = 40 at L = 2 (W/L 20, weak inversion), with every PMOS on
+     pbias scaled to keep its current. XM0's Vdsat fell to 77 mV and the reference's cascode
+     XMC2 gained 0.12 V of Vds, because pbias rose by 87 mV. psrr_10k at code 0 read 39.7 dB.
+  2. Pair at L = 4 instead of 5.5, W = 375 per quad device, so the area per device (1500 um2)
+     and the offset stay where they were. Vsg falls by about 37 mV, the tail now sits at
+     1.42 V and keeps 0.20 V of Vsd (0.15 V at the trough, where its conductance is 8.7 uS).
+     psrr_10k read 49.2 dB at code 0 and 54.1 dB at ss_cold. The loop gain at 1 kHz fell by
+     about 1 dB (A0 75.6 dB at ff_hot on the op-amp's own bench).
+  3. With the op-amp and the array extracted, the psrr bench reads 51.3 dB at sf_cold and 54.7,
+     64.4 and 63.3 dB at ss_cold, tt and ff_hot, so every corner keeps more than 6 dB.
+
+  The 1 MHz stretch row stays missed (see below).
+- **Phase margin read high.** The first loop bench broke the loop with a voltage source alone,
+  which assumes that inn drives only a gate. inn carries several picofarads of gate capacitance
+  against the network's 4 to 5 kOhm, and the bench read 68.2 deg at ff_hot where a double
+  injection at the same break read 60.6 deg. The bench now measures the loop by Middlebrook's
+  double injection (a voltage and a current injection in two AC runs), and a test holds it to
+  a linear loop with a known gain. With the shorter pair the margin at ff_hot fell to 58.8 deg,
+  so the Miller capacitor went from 32 x 32 um to 36 x 36 um (about 2.7 pF), which gives 64.9 deg
+  on the schematic and 64.2 deg with the op-amp and array extracted. The bandwidth at ss_cold
+  fell from 1180 kHz to 899 kHz (extracted), still well above 500 kHz.
 
 Bias reference
 --------------
@@ -83,6 +111,35 @@ Gain network
   segment is 1.88 kOhm (l from 13.5 to 15.25 um), which read 16.011, 16.041 and 15.962.
   The remaining spread of about +-0.25% over corners is the price of a segment that follows R_A
   while the pad does not.
+- **Gain low at sf_cold.** The new corner has low R like ff_hot, and the gain bench read
+  15.935 V/V there against 16.033 V/V at ss_cold (array extracted, op-amp schematic). The
+  segment is now l = 15.95 um (1.96 kOhm), which centres the corners: 15.952 to 16.050 V/V with
+  both blocks extracted.
+
+Array layout
+------------
+
+- **Bus resistance.** Extraction gives capacitance only, so the array's buses are computed
+  from the drawn geometry of the layout script and stand in the top level as resistors. The
+  kit's typical values are 0.125 Ohm/sq for metal 1 and 2, 9.3 Ohm per mcon cut and 4.5 Ohm
+  per via cut (Magic technology file, extract section). The four R_A branches each carry a
+  quarter of the current, so each branch's drops count a quarter.
+
+  ==========================  ========  ========
+  Part                        R_A path  R_B path
+  ==========================  ========  ========
+  vin track (metal 2)         0.104
+  vsum track (metal 2)        0.269
+  head and tail straps        0.117
+  contact and via cuts        0.132
+  tap to XRB1                           0.565
+  b1 to b4 links                        4.543
+  XRC to vout                           0.443
+  Sum (Ohm)                   0.62      5.55
+  ==========================  ========  ========
+
+  0.62 Ohm is 0.013% of R_A, against a wiring budget of 9 Ohm. At the technology file's high
+  values the sums are 0.93 and 10.4 Ohm. The top level carries 0.62 and 5.6 Ohm.
 
 Supply rejection
 ----------------
@@ -103,8 +160,14 @@ Supply rejection
   schematic now reads 60.7, 44.5 and 61.9 dB at 10 kHz (tt, ss_cold, ff_hot, worst of the three
   codes), 21.6, 16.1 and 21.7 dB at 1 MHz, and offset slopes within +-0.08 mV/V. 10 pF instead
   of 4 pF would add 3.5 dB at 1 MHz at tt and 2 dB at ss_cold.
-- **Still open: 1 MHz at ss_cold (stretch row, 16.1 dB against 20 dB), and the thin 10 kHz margin
-  at ss_cold (44.5 dB against 40 dB).** Both are the op-amp's now. An ideal reference gives 44.8 dB
+- **Attempt 3 at 1 MHz: tail headroom.** With the pbias unit at W/L 20 and the pair at L = 4
+  (see the op-amp notes) the schematic read 21.0 to 22.0 dB at tt, ss_cold and ff_hot and
+  17.6 dB at sf_cold. With the op-amp and array extracted it reads 18.8, 18.5, 18.3 and 15.9 dB
+  (tt, ss_cold, ff_hot, sf_cold). The extracted op-amp puts about 0.27 pF on outa and 0.35 pF on
+  outb, which lowers the mirror pole, so more of the tail's ripple current turns differential at
+  1 MHz. The row stays missed and is listed in ``signoff/pending``.
+- **Earlier state: 1 MHz at ss_cold (stretch row, 16.1 dB against 20 dB), and the thin 10 kHz
+  margin at ss_cold (44.5 dB against 40 dB).** Both are the op-amp's now. An ideal reference gives 44.8 dB
   and 19.8 dB there. At the 1.57 V ripple trough the tail's source-drain voltage is about 0.17 V,
   at the edge of saturation, so the offset slope below 1.62 V is 0.6 mV/V against 0.08 mV/V above
   it. The tail's overdrive is set by the pbias unit (W / L = 5 at 5 uA, about 0.14 V), so the

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan and the specification without simulating. A second review of
-the plan added two cases later. Each finding below gives the failing case, its severity, the fix
-now in the design and the test or run that covers it. "Covered by" names what the project runs,
-and says so where a finding waits for work not yet built.
+the plan added two cases later, and a third measured the first landed design. Each finding
+below gives the failing case, its severity, the fix now in the design and the test or run that
+covers it. "Covered by" names what the project runs, and says so where a finding waits for
+work not yet built.
 
 First review
 ------------
@@ -44,8 +45,8 @@ First review
      - high
      - Weak-inversion beta multiplier (I = n U_T ln K / R), so gm1 of the weak-inversion pair
        tracks 1 / R. GBW budget 15 MHz typical, 11 MHz everywhere.
-     - bandwidth bench at every corner. The crossed corner (ff, -40 C, 1.62 V, high R and C) is
-       a run outside CI that is not made yet.
+     - bandwidth bench at every corner, and ``make crossed`` outside CI, whose run at ff, -40 C,
+       1.62 V with high R and C reads 878 kHz (recorded in the verification notes).
    * - 4
      - A dead bias leaves vout near 0.7 V through the network, so ``settle_us`` reads about zero.
      - high
@@ -86,10 +87,11 @@ First review
    * - 9
      - Wiring in series with R_A is unbudgeted and invisible to capacitance-only extraction.
      - medium
-     - Units of about 485 um2, wiring estimated at 4 Ohm in series with R_A in the top level, inn
-       tapped at the R_A / R_B junction.
-     - gain rows with the estimated wire loads. The layout's computed bus resistance comes with
-       the layout.
+     - Units of about 485 um2, inn tapped at the R_A / R_B junction, at least 40 cuts at each
+       shared node. The array's buses, computed from the drawn geometry, add 0.62 Ohm in series
+       with R_A and 5.6 Ohm with R_B, and stand in the top level as resistors beside the 4 Ohm
+       estimate for the wire to the array.
+     - gain rows on the extracted array, with the bus sum in the design notes.
    * - 10
      - The input noise comes to 25 to 36 nV/rtHz against the 30 nV stretch limit.
      - medium
@@ -124,3 +126,57 @@ Second review
      - During trim the input pin is tied to the vcm pin, and vout is read against that same node.
      - trim bench, which ties the input pin through its pad resistance to the vcm pin and passes
        the vcm pin's voltage to the procedure.
+
+Review of the first landed design
+---------------------------------
+
+The landed schematic was measured outside its own benches, at crossed corners and with a
+double-injection loop deck. The findings and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At sf, 1.62 V, -40 C with low R (the kit's slowest lvt PMOS), the tail node sat at
+       1.45 V, so the tail and the DAC's replica tail kept 0.17 V of Vsd and went into triode at
+       the ripple trough. psrr_10k read 28.1 dB at code 0 against 40 dB, and the reference's
+       cascode kept only 7 to 36 mV above its Vdsat.
+     - high
+     - The pbias unit runs at W/L 20 (Vdsat near 80 mV), with every PMOS on pbias scaled, and
+       the pair at L = 4 with the same area. The tail keeps 0.20 V at sf_cold, 1.62 V. The
+       lock holds the case as the corner sf_cold.
+     - psrr bench at tt, ss_cold, ff_hot and sf_cold on the extracted op-amp and array (worst
+       51.3 dB at sf_cold), offset_trimmed at sf_cold, and the crossed-corner runs. The three
+       attempts at the 1 MHz stretch row are in the design notes.
+   * - R2
+     - The loop bench injected a voltage alone, but inn carries 3.7 to 5.0 pF against the
+       network's 4.2 to 5.2 kOhm. It read 68.2 deg at ff_hot where double injection read
+       60.6 deg, and its curve came back through 0 dB near 8 MHz.
+     - medium
+     - The loop bench uses Middlebrook's double injection and prints the crossover, the gain
+       margin and the number of 0 dB crossings. The Miller capacitor is now about 2.7 pF, for
+       64.2 deg at ff_hot on the extracted op-amp.
+     - ``phase_margin`` row at every corner, and ``tests/test_loop_bench.py``, which runs the
+       bench's measurement on a linear loop with a known gain and a loaded input.
+   * - R3
+     - On the 1 ms ramp the output settles before the ramp ends, so ``settle_us`` reads 0 at
+       every corner and shows nothing.
+     - low
+     - The startup bench also prints ``vdd_ref_v``, the supply at which the reference passes
+       its run threshold, and ``settle_from_min_us``, the settling counted from vdd = 1.62 V.
+       The latter is signed: negative means settled before vdd reached 1.62 V.
+     - startup bench at both ramps and every corner (figures printed, the row stays on
+       ``settle_us``), and the ``open_startup`` fault.
+   * - R4
+     - The project's own pending rows used keys with a colon, like signoff's own, and an
+       ngspice output file was committed.
+     - low
+     - The project's rows use keys with no colon, the file is removed, and ``*.out`` is
+       ignored.
+     - ``signoff/pending``, ``.gitignore``.
