@@ -2,34 +2,82 @@ Verification
 ============
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest, prints ``signoff/pending`` and
-calls ``make test``: the unit tests, then ``signoff run signoff/cocgain.toml`` whole. Every
-block is simulated as a schematic with estimated wire loads, because no block is drawn yet.
+calls ``make test``: the unit tests, then ``make signoff``. That target builds both layouts
+from their Magic scripts (``make layout``) and runs ``signoff run`` on every configuration in
+``signoff/``. The op-amp core and the gain network are simulated from their extracted layouts
+(capacitance only, with the array's bus resistance added in the top level). The bias
+reference, the trim DAC and the top-level wiring are schematics with estimated wire loads.
+
+cocgain has no logic. The trim code is a static pin, and the inverters that drive the DAC's
+switches are transistors inside the DAC block, so no OpenROAD flow, logic bench or logic fault
+applies.
 
 What the sign-off run covers
 ----------------------------
 
-- Every locked row but the model's, at tt, ss_cold and ff_hot, with the 40-sample Monte Carlo
-  at tt and 16 trim samples at each corner over -40 C and 85 C and 1.62 V and 1.98 V.
-- The goal ``gain_sigma_ratio`` (at least 1.6).
-- Two planted faults: ``open_ra_unit`` (one R_A unit open, must fail ``function_tt``) and
-  ``open_startup`` (start-up device's drain open, must fail ``startup``).
+- ``signoff/cocgain.toml`` (kind models): every locked row but the model's, at tt, ss_cold,
+  ff_hot and sf_cold, with the 40-sample Monte Carlo at tt and 16 trim samples at each corner
+  over -40 C and 85 C and 1.62 V and 1.98 V. The goal ``gain_sigma_ratio`` (at least 1.6).
+  Two planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout, must fail
+  ``function_tt``) and ``open_startup`` (the start-up device's drain open, must fail
+  ``startup``).
+- ``signoff/cocgain_opamp.toml`` (kind analog): DRC, LVS and extraction of the op-amp core, and
+  its open-loop gain at 10 Hz with the gain network and ADC load on its output (at least
+  74 dB, the project's own row).
+- ``signoff/cocgain_rnet.toml`` (kind analog): DRC, LVS and extraction of the array, its DC
+  ratio R_B / R_A (16.31 to 16.46, the project's own row), and the planted fault
+  ``array_strap`` (one vin strap on the R_B string, must fail LVS).
 
 The unit tests cover the trim procedure (synthetic curves of both polarities, ties and
 unequal residuals in both orders, missing, non-finite and out-of-rail readings, and a garbled
-reading of 0 V, vdd, a stale value or a neighbour's value at each read in turn), the two bench
-post scripts, the generated DAC netlist, and the offset read-out (finding 7 of the design
-review), which runs ngspice on a copy of the macro with a 1.000 mV source in series with inp.
+reading at each read in turn), the two bench post scripts, the generated netlists, the offset
+read-out (a 1.000 mV source in series with inp in a copy of the macro), and the loop bench's
+double injection on a linear loop with a known gain and a loaded input.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench outside CI at the crossings that the
+specification's ranges allow: startup for the bias (both ramps), loop and bandwidth for the
+op-amp, psrr for the trim DAC, and gain for the network. It uses
+``crossed/cocgain_crossed.toml``, which includes the macro's configuration and adds the nine
+corners, and keeps one log per bench and corner in ``build/crossed``. A missed row is recorded
+there, and a run that gives no value fails the target.
+
+The figures below come from one ``make crossed`` run (JOBS=2, 384 s of wall time on 8 cores)
+on the design of this change, with the op-amp and array extracted. The gain row runs at
+1.62 V at every corner, the tt crossings included.
+
+=================  ========  =====  =======  =========  ========  ========  ======
+Corner             settle    PM     BW       psrr 10k   psrr 1M   gain      vdd_ref
+                   us        deg    kHz      dB         dB        V/V       V (1 ms)
+=================  ========  =====  =======  =========  ========  ========  ======
+ss, 85 C, high     5.77      70.7   1023     58.5       18.6      16.070    1.025
+ff, -40 C, low     3.85      68.0   1633     57.6       18.6      15.954    1.192
+ff, -40 C, high    4.16      74.0   878      61.3       19.3      16.052    1.178
+ff, 85 C, low      4.18      64.2   1756     58.1       17.9      15.967    1.026
+fs, -40 C          4.74      71.3   1182     51.2       19.7      16.009    1.155
+fs, 85 C           5.13      68.3   1278     55.8       18.2      15.993    0.984
+sf, 85 C           4.74      69.0   1390     57.0       19.2      15.977    1.077
+tt, high R low C   4.11      68.2   1269     65.5       17.1      16.061    1.095
+tt, low R high C   4.00      70.7   1296     63.0       20.6      15.963    1.113
+=================  ========  =====  =======  =========  ========  ========  ======
+
+Every corner is at 1.62 V except the two tt rows (1.8 V, 27 C). "high" and "low" name the R
+and C corner, and fs uses typical R and C. The settling figure is the 1 us ramp's; the 1 ms
+ramp reads 0 at every corner, and its output settles 190 to 390 us before vdd reaches 1.62 V.
+No binding row is missed at a crossed corner. The 1 MHz stretch row is missed at eight of the
+nine, as at the locked corners. An earlier pass with the op-amp on its schematic met it at all
+nine (20.3 to 23.8 dB).
 
 Run time
 --------
 
-A fresh clone with an empty HOME and a copy of the shared folder beside it passed ``.ci/run``
-in 4 min 1 s of wall time on 8 cores: 763 unit tests, then the sign-off run. Before the
-reference was cascoded the same run took 1 min 46 s. The operating points now need gmin
-stepping, which slows the trim bench most.
+RUNTIME_PLACEHOLDER
 
 Not covered yet
 ---------------
 
-The model bench, the layouts with their DRC, LVS and extraction, the op-amp and layout faults,
-the crossed-corner runs and the datasheet are listed in ``signoff/pending``.
+The Verilog-A model and its agreement row, the op-amp fault and the datasheet are listed in
+``signoff/pending``. The bias reference and the trim DAC are not drawn, and the top level has
+no layout, so the wires between blocks are estimates.

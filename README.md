@@ -35,11 +35,18 @@ from the pin, not from the macro's vin.
 | Block | File | Contents |
 |---|---|---|
 | cocgain | design/cocgain.spice | top level, wiring and estimated wire loads only |
-| cocgain_bias | design/cocgain_bias.spice | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, with start-up branch |
-| cocgain_opamp | design/cocgain_opamp.spice | two-stage Miller op-amp, pfet_01v8_lvt pair with its n-well on the tail |
-| cocgain_trimdac | design/cocgain_trimdac.spice | 5-bit binary current DAC on the load nodes, unit current from a tail replica |
-| cocgain_rnet | design/cocgain_rnet.spice | eight res_high_po_2p85 units (about 19.5 kOhm each), two dummies |
-| cocgain_rnet_series16 | design/cocgain_rnet_series16.spice | same-area comparison network, used by the Monte Carlo bench only |
+| cocgain_bias | design/cocgain_bias.spice | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, with start-up branch; schematic |
+| cocgain_opamp | design/cocgain_opamp.spice, layout/cocgain_opamp.tcl | two-stage Miller op-amp, pfet_01v8_lvt pair in common-centroid with its n-well on the tail; drawn |
+| cocgain_trimdac | design/cocgain_trimdac.spice | 5-bit binary current DAC on the load nodes, unit current from a tail replica; schematic |
+| cocgain_rnet | design/cocgain_rnet.spice, layout/cocgain_rnet.tcl | eight res_high_po_2p85 units (about 19.5 kOhm each) in one row D A B B A A B B A D; drawn |
+| cocgain_rnet_series16 | design/cocgain_rnet_series16.spice | same-area comparison network, used by the Monte Carlo bench only; schematic |
+
+| Drawn block | Area | Run |
+|---|---|---|
+| cocgain_opamp | 19956 um2 (about 189 x 104 um) | `signoff run signoff/cocgain_opamp.toml` |
+| cocgain_rnet | 8452 um2 (45.2 x 187.0 um) | `signoff run signoff/cocgain_rnet.toml` |
+
+![op-amp layout](doc/cocgain_opamp_layout.png)
 
 ## Pins
 
@@ -53,29 +60,37 @@ from the pin, not from the macro's vin.
 
 ## Results
 
-Figures from `signoff run signoff/cocgain.toml` on this tree (schematic view with estimated wire
-loads; no block is drawn yet, so none is extracted). Each is the worst over the corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C)
-unless the row names fewer.
+Figures from `make signoff` on this tree, which runs `signoff run signoff/cocgain.toml`. The op-amp
+and the gain network are simulated from their extracted layouts (capacitance, with the array's
+bus resistance computed from the drawn geometry). The bias, the DAC and the wiring between blocks
+are schematics with estimated loads, so signoff labels the rows "met on the schematic". Each
+figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
+ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R, high C) unless the row
+names fewer.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.012 | tt |
-| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.963 to 16.042 | all corners |
-| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.962 to 16.042 | all corners |
-| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 15.995 to 16.031 | tt, 1.62 V |
-| Gain sigma, equal-area / series network | stretch | 0.0099 / 0.0237 V/V | tt, 40 samples |
-| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.40 | tt, 40 samples |
-| Offset sigma before trim | stretch | 0.275 mV | tt, 40 samples |
-| Offset after trim (offset_trimmed) | at most 2 mV | 0.406 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
-| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 44.5 dB | ss_cold, code 0 |
-| Supply rejection at 1 MHz | stretch, 20 dB | 16.1 dB (missed) | ss_cold, code 31 |
-| Supply current | at most 400 uA | 101 uA | tt |
-| Closed-loop bandwidth | at least 500 kHz | 1077 kHz | ss_cold |
-| Loop phase margin | at least 55 deg | 68.2 deg | ff_hot |
-| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 4.41 us | ss_cold, 1 us ramp |
-| Input noise at 10 kHz | stretch, 30 nV/rtHz | 28.8 nV/rtHz | ff_hot |
+| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.021 | tt |
+| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.952 to 16.050 | all corners |
+| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.952 to 16.050 | all corners |
+| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 15.989 to 16.042 | tt, 1.62 V |
+| Gain sigma, equal-area / series network | stretch | 0.0116 / 0.0257 V/V | tt, 40 samples |
+| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.22 | tt, 40 samples |
+| Offset sigma before trim | stretch | 0.214 mV | tt, 40 samples |
+| Offset after trim (offset_trimmed) | at most 2 mV | 0.359 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
+| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 51.3 dB | sf_cold, code 0 |
+| Supply rejection at 1 MHz | stretch, 20 dB | 15.9 dB (missed) | sf_cold |
+| Supply current | at most 400 uA | 107 uA | tt |
+| Closed-loop bandwidth | at least 500 kHz | 899 kHz | ss_cold |
+| Loop phase margin, double injection | at least 55 deg | 64.2 deg (gain margin 19.2 dB) | ff_hot |
+| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.13 us | ss_cold, 1 us ramp |
+| Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.4 nV/rtHz | ff_hot |
 | Model agreement | at most 0.2% | not built yet | |
+
+The two drawn blocks also carry rows of their own, on their extracted layouts: the op-amp's
+open-loop gain with the gain network and ADC on its output is 75.7 to 77.5 dB (at least 74 dB),
+and the array's ratio R_B / R_A is 16.402 at every corner (16.31 to 16.46). Both configurations
+end SIGNOFF PASS with no DRC error and an LVS match.
 
 The rows still open, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -89,8 +104,11 @@ Two commands on a fresh machine, from the repository's root:
 | Main job: the whole macro's sign-off run | `make deps signoff` |
 | Tests: unit tests, then the sign-off run | `make deps test` |
 
-`.ci/run` installs what it uses and calls `make test`. While designing, `make sim BENCH=gain
-CORNER=ss_cold` runs one bench at one corner.
+`.ci/run` installs what it uses and calls `make test`. `make signoff` first builds both layouts
+from their scripts into build/layout (`make layout`). While designing, `make sim BENCH=gain
+CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
+the crossed corners outside CI (figures in doc/verification.rst), and `make pictures` redraws
+the layout pictures in doc/ from the GDS.
 
 The project needs these tools on the machine:
 
@@ -99,6 +117,8 @@ The project needs these tools on the machine:
   everything that failed is on the pending list.
 - ngspice 45 with libngspice (the trim bench drives the shared library), and the sky130A PDK
   under `$PDK_ROOT`.
+- Magic 8.3 and Netgen, which build and check the layouts, and the klayout module of
+  `$PYTHON_EXE` for the layout pictures.
 - Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
 
 ## Trim procedure
@@ -117,8 +137,10 @@ with `TrimError`. A clean run takes 15 reads.
 | Folder | Contents |
 |---|---|
 | design/ | one subcircuit per file, the top level, and the two scripts that type out the regular netlists (the DAC and the series network) |
+| layout/ | one Magic Tcl script per drawn block, placing the kit's device generators |
 | benches/ | ngspice decks, one per figure group, the trim bench and two post scripts |
 | trim/ | the production trim procedure |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits and the pending list |
+| crossed/ | the configuration of the crossed-corner runs, outside CI |
 | tests/ | unit tests, their cases and case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and verification notes |
+| doc/ | design review table, design notes, verification notes, the layout pictures and their script |
