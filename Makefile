@@ -28,9 +28,10 @@ pictures: layout
 		$(PYTHON_EXE) doc/plot_layout.py $$(basename $$script .tcl) || exit 1; \
 	done
 
-# The limits files are included by the configurations, not run on their own
+# The limits files are included by the configurations, not run on their own. The macro runs
+# last, so that its verdict is the last line.
 signoff: layout
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	for config in $(filter-out %.limits.toml $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done
 
