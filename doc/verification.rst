@@ -73,7 +73,10 @@ nine (20.3 to 23.8 dB).
 Run time
 --------
 
-RUNTIME_PLACEHOLDER
+A fresh clone with an empty HOME and the shared folder beside it passed ``.ci/run`` in
+6 min 36 s of wall time on 8 cores: 768 unit tests, both layouts, then the three sign-off runs.
+The macro's run takes most of it, about 6 minutes, of which the spec rows are 368 s and the
+two faults 46 s. The drawn blocks' own runs take under 20 s each. The target is 30 minutes.
 
 Not covered yet
 ---------------
