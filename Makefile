@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout pictures clean
+.PHONY: all signoff test unit sim deps layout model records pictures clean
 
 all: test
 
@@ -22,6 +22,18 @@ layout:
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
 	done
 
+# The Verilog-A model, which the model bench loads
+model: build/model/cocgain.osdi
+
+build/model/cocgain.osdi: model/cocgain.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Records too long for CI, from the model with the parameters fitted at tt
+records: model
+	signoff sim $(CONFIG) model --corner tt --out build/records/fit
+	$(PYTHON) benches/model_records.py build/records/fit/spec/model/tt/parameters.json build/records
+
 # The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py
 pictures: layout
 	for script in $(wildcard layout/*.tcl); do \
@@ -30,7 +42,7 @@ pictures: layout
 
 # The limits files are included by the configurations, not run on their own. The macro runs
 # last, so that its verdict is the last line.
-signoff: layout
+signoff: layout model
 	for config in $(filter-out %.limits.toml $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done

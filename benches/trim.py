@@ -1,7 +1,5 @@
 """Trim testbench: runs the production trim procedure on one mismatch sample in one ngspice
 session, with the code found at 27 C and 1.8 V, then holds it at the row's temperature and supply."""
-import ctypes
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trim.cocgain_trim import TrimError, find_code  # noqa: E402
+from spice_session import Ngspice, SimulationError  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -33,64 +32,6 @@ RADC vout adc 500
 CADC adc 0 4p
 .end
 """
-
-
-class SimulationError(Exception):
-    pass
-
-
-class VectorInfo(ctypes.Structure):
-    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
-                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
-                ("v_length", ctypes.c_int)]
-
-
-SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
-                                   ctypes.c_void_p)
-
-
-class Ngspice:
-    """One shared-library ngspice session; every line it prints goes to the log, and an error line
-    fails the command that caused it."""
-
-    def __init__(self, log):
-        self.log = log
-        self.errors = []
-        self.lib = ctypes.CDLL("libngspice.so.0")
-        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
-        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self._callbacks = (SEND_CHAR(self._output), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit))
-        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
-
-    def _output(self, text, _ident, _user):
-        line = text.decode(errors="replace")
-        self.log.write(line + "\n")
-        body = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
-        lowered = body.lower()
-        if lowered.startswith(("error", "fatal")) or "aborted" in lowered or "timestep too small" in lowered:
-            self.errors.append(body.strip())
-        return 0
-
-    def _exit(self, status, _unload, _quit, _ident, _user):
-        self.errors.append(f"ngspice exited with status {status}")
-        return 0
-
-    def command(self, text):
-        self.errors.clear()
-        status = self.lib.ngSpice_Command(text.encode())
-        if status != 0 or self.errors:
-            raise SimulationError(f"'{text}': " + ("; ".join(self.errors) or f"status {status}"))
-
-    def value(self, name):
-        info = self.lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
-            raise SimulationError(f"no vector {name}")
-        number = info.contents.v_realdata[info.contents.v_length - 1]
-        if not math.isfinite(number):
-            raise SimulationError(f"{name} is {number}")
-        return number
 
 
 class Bench:
