@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout model records pictures clean
+.PHONY: all signoff test unit sim deps layout model records datasheet pictures clean
 
 all: test
 
@@ -33,6 +33,12 @@ build/model/cocgain.osdi: model/cocgain.va
 records: model
 	signoff sim $(CONFIG) model --corner tt --out build/records/fit
 	$(PYTHON) benches/model_records.py build/records/fit/spec/model/tt/parameters.json build/records
+
+# The datasheet's plots in doc/, from the last sign-off run and the model records. Run
+# make signoff and make records first.
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_datasheet.py
 
 # The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py
 pictures: layout

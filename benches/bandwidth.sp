@@ -28,5 +28,12 @@ let bw_khz = bw/1e3
 meas ac peak_db MAX vdb(vout)
 let peaking_db = peak_db-g1k
 print bw_khz peaking_db
+
+* CURVES FOR THE DATASHEET
+let gain_db = vdb(vout)
+let phase_deg = cph(v(vout))*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.dat gain_db phase_deg
 .endc
 .end

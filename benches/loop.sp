@@ -70,5 +70,10 @@ while k < length(above)
   let k = k+1
 end
 print pm_deg fc_mhz gm_db f180_mhz loop_1k_db crossings
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loopdb loopph
 .endc
 .end

@@ -28,5 +28,10 @@ write noise.raw
 let f_check = frequency[10]
 let en_10k_nv = inoise_spectrum[10]*1e9
 print f_check en_10k_nv
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata noise_input.dat inoise_spectrum
 .endc
 .end

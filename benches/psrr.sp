@@ -84,5 +84,23 @@ foreach code 0 31
   echo "offset_slope_c{$code}_mv_per_v = $&slope"
   destroy
 end
+
+* CURVES FOR THE DATASHEET
+* Small-signal rejection with 1 V AC on the supply, one file for each code
+set wr_singlescale
+set wr_vecnames
+alter VRIP ac = 1
+foreach code 0 16 31
+  let c = $code
+  alter @et4[gain] = floor(c/16)
+  alter @et3[gain] = floor(c/8)-2*floor(c/16)
+  alter @et2[gain] = floor(c/4)-2*floor(c/8)
+  alter @et1[gain] = floor(c/2)-2*floor(c/4)
+  alter @et0[gain] = c-2*floor(c/2)
+  ac dec 20 100 100meg
+  let psrr_db = -vdb(vout)
+  wrdata psrr_ac_c{$code}.dat psrr_db
+  destroy
+end
 .endc
 .end

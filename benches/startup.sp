@@ -69,5 +69,10 @@ let leg_ua = leg[last]*1e6
 let startup_branch_na = kick[last]*1e9
 let startup_share_pct = 100*kick[last]/leg[last]
 print settle_us settle_from_min_us vref_mv leg_ua startup_branch_na startup_share_pct
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(vout)
 .endc
 .end

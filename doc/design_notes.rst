@@ -173,6 +173,37 @@ Supply rejection
   it. The tail's overdrive is set by the pbias unit (W / L = 5 at 5 uA, about 0.14 V), so the
   next step is a wider pbias unit for all mirrors, which is a change of the bias contract.
 
+Model
+-----
+
+- **Supply rejection from the open loop.** The first model took its supply path from the
+  op-amp's open-loop output with a choke holding inn, and one real pole. Fitted that way, the
+  model's closed-loop rejection missed the transistors by 10 dB at 10 kHz and 9 dB at 1 MHz at
+  tt. The choke and its 1 F capacitor hold inn at AC ground, so the fixture loses the ripple
+  that reaches inn and inp through the pair's and the DAC's capacitance, which the loop then
+  amplifies by its noise gain of 17. Fix: the supply terms are fitted to the closed-loop ripple
+  of the whole macro at code 16, referred back to the model's output source through the model's
+  own nodal equations.
+- **One shape for every corner.** A low-pass plus high-pass pair fitted tt within 4 dB but left
+  ss_cold 6 dB off at 10 kHz, where a large input-referred term rolls off with the dominant
+  pole. Fix: an input-referred coefficient kin through the gain stage, plus
+  aps (1 + s/wz) / (1 + s/wp)^2 around it. The model's closed-loop rejection then lies within
+  0.5 dB of the transistors up to 200 kHz and within 3.3 dB up to 10 MHz at every corner
+  (``signoff sim`` of the model bench, op-amp and array extracted).
+
+Op-amp fault
+------------
+
+- **Minimum length does more than lower A0.** The plan expected A0 near 60 dB with XM7 at the
+  kit's minimum length. Drawn at L = 0.15 (the smallest pfet_01v8 bin) with its width kept, XM7
+  sources 1.9 mA at tt from the L = 2 pbias unit's gate voltage, far more than XM6 can sink.
+  out then sits at 1.76 V, the open-loop gain falls to -15.7 dB at tt (-2.3 to -21.2 dB over
+  the corners, the op-amp's own dc_gain bench on a patched copy) and the gain reads 0.165 V/V.
+  The fault is kept at the kit's minimum, as the slip is drawn. Both of its entries are caught
+  by value: the gain row, and the project's floor of 70 dB on the model bench's fitted a0,
+  which reads -15.7 dB at tt under the patch. By hand, L = 0.5 gives A0 = 69.6 dB and
+  L = 1 gives 78.7 dB (extracted tt netlist edited, no layout drawn).
+
 Testbenches
 -----------
 

@@ -67,8 +67,11 @@ First review
      - The op-amp fault (second-stage load at minimum length) moves the model and the transistors
        alike, so the model agreement row cannot catch it.
      - high
-     - The fault is aimed at the gain row and still moves the model's a0.
-     - Not built yet. The fault comes with the model, and stands in ``signoff/pending``.
+     - The fault is aimed at the gain row and still moves the model's a0. Drawn at the kit's
+       minimum length, the output stage loses its operating point rather than reaching 60 dB
+       (see the design notes).
+     - ``opamp_short_load`` (fails ``gain``) and ``opamp_short_load_model`` (fails the
+       project's floor ``model_a0`` of 70 dB on the fitted a0), one patch in both.
    * - 7
      - With a 1 kOhm source the noise gain is 14.3, so (vout - vcm) / 17 reads a true 2.30 mV as
        1.94 mV.
@@ -180,3 +183,13 @@ double-injection loop deck. The findings and what now covers them:
      - The project's rows use keys with no colon, the file is removed, and ``*.out`` is
        ignored.
      - ``signoff/pending``, ``.gitignore``.
+   * - R5
+     - Every bench drives a static 4 pF, but the SAR ADC resets its sampling capacitor to 0 V
+       and reconnects it through 500 Ohm for each conversion. The output must then resupply
+       about 4.4 pC, which needs about 1 us to settle within 0.22 mV at tt. A 250 ns window
+       leaves 80 to 150 mV of error.
+     - medium
+     - The acquisition bench reproduces the ADC's input with its switches in the bench, and
+       the datasheet gives the minimum sampling time from it.
+     - ``acquisition`` stretch row of the project's own (no limit) at every corner, and
+       ``tests/test_acquisition_bench.py``.

@@ -3,8 +3,8 @@ Verification
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest, prints ``signoff/pending`` and
 calls ``make test``: the unit tests, then ``make signoff``. That target builds both layouts
-from their Magic scripts (``make layout``) and runs ``signoff run`` on every configuration in
-``signoff/``. The op-amp core and the gain network are simulated from their extracted layouts
+from their Magic scripts (``make layout``) and the Verilog-A model with OpenVAF (``make
+model``), and runs ``signoff run`` on every configuration in ``signoff/``. The op-amp core and the gain network are simulated from their extracted layouts
 (capacitance only, with the array's bus resistance added in the top level). The bias
 reference, the trim DAC and the top-level wiring are schematics with estimated wire loads.
 
@@ -15,12 +15,16 @@ applies.
 What the sign-off run covers
 ----------------------------
 
-- ``signoff/cocgain.toml`` (kind models): every locked row but the model's, at tt, ss_cold,
-  ff_hot and sf_cold, with the 40-sample Monte Carlo at tt and 16 trim samples at each corner
-  over -40 C and 85 C and 1.62 V and 1.98 V. The goal ``gain_sigma_ratio`` (at least 1.6).
-  Two planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout, must fail
-  ``function_tt``) and ``open_startup`` (the start-up device's drain open, must fail
-  ``startup``).
+- ``signoff/cocgain.toml`` (kind models): every locked row at tt, ss_cold, ff_hot and
+  sf_cold, with the 40-sample Monte Carlo at tt and 16 trim samples at each corner over -40 C
+  and 85 C and 1.62 V and 1.98 V, and the goal ``gain_sigma_ratio`` (at least 1.6). Two rows
+  of the project's own: ``model_a0``, a floor of 70 dB on the open-loop gain that the model
+  bench fits, and ``acquisition``, a stretch row with no limit that prints the ADC sampling
+  time. Four planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout,
+  must fail ``function_tt``), ``open_startup`` (the start-up device's drain open, must fail
+  ``startup``), and one patch in two entries, ``opamp_short_load`` and
+  ``opamp_short_load_model`` (the op-amp's second-stage load drawn at minimum length, must
+  fail ``gain`` and ``model_a0``).
 - ``signoff/cocgain_opamp.toml`` (kind analog): DRC, LVS and extraction of the op-amp core, and
   its open-loop gain at 10 Hz with the gain network and ADC load on its output (at least
   74 dB, the project's own row).
@@ -31,8 +35,38 @@ What the sign-off run covers
 The unit tests cover the trim procedure (synthetic curves of both polarities, ties and
 unequal residuals in both orders, missing, non-finite and out-of-rail readings, and a garbled
 reading at each read in turn), the two bench post scripts, the generated netlists, the offset
-read-out (a 1.000 mV source in series with inp in a copy of the macro), and the loop bench's
-double injection on a linear loop with a known gain and a loaded input.
+read-out (a 1.000 mV source in series with inp in a copy of the macro), the loop bench's
+double injection on a linear loop with a known gain and a loaded input, and the acquisition
+bench's measurement on a source of known resistance, a late disturbance, a moving source and a
+switch that never closes. ``tests/test_model_bench.py`` runs the model bench's fits on
+synthetic responses with known parameters (both signs, poor starts first and last, too few
+points), its nodal supply equation against an independent solve, the offset fit with its
+temperatures in either order, and the compiled model itself in ngspice against its own
+equations: the gain at 1 kHz, the offset at four codes and two temperatures, the supply ripple
+and the supply current.
+
+Model
+-----
+
+The model bench (``benches/model.py``) is a command bench that lists the four blocks. At each
+corner it runs, through the corner's header and netlist:
+
+- the array alone at 0.7 V, for R_A and R_B, to which the top level's bus and wire resistors are
+  added as they stand in ``design/cocgain.spice``;
+- the op-amp open above 1 Hz under the macro's own load (the top level's body, with a choke in
+  place of the inn wire), for a0 and fp from a one-pole fit from 10 Hz to 100 kHz, and the
+  output resistance at 100 kHz;
+- the macro at zero input at every code, at the corner's temperature and at a second one, for
+  vos0, the five bit weights and their drifts, and the supply current;
+- the same macro's supply ripple at code 16 from 100 Hz to 10 MHz, referred to the model's
+  output source through the model's nodal equations, for kin, aps, fzps and fps;
+- the gain bench's own deck, once on the transistors and once on the model.
+
+It prints ``gain_error_pct`` and every fitted parameter, and writes them to
+``parameters.json``, with ``offset_codes.csv`` and ``supply_rejection.csv`` (transistors beside
+the model). Any failed simulation or fit makes it exit with an error. ``make records`` runs it
+at tt and then the model's long records, which CI does not run and which are marked as model
+figures wherever they are used.
 
 Crossed corners
 ---------------
@@ -81,6 +115,6 @@ two faults 46 s. The drawn blocks' own runs take under 20 s each. The target is 
 Not covered yet
 ---------------
 
-The Verilog-A model and its agreement row, the op-amp fault and the datasheet are listed in
-``signoff/pending``. The bias reference and the trim DAC are not drawn, and the top level has
-no layout, so the wires between blocks are estimates.
+The 1 MHz supply rejection stretch row is missed and stands in ``signoff/pending`` with its best
+figure. The bias reference and the trim DAC are not drawn, and the top level has no layout, so
+the wires between blocks are estimates.

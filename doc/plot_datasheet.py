@@ -1,0 +1,513 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+from matplotlib.figure import Figure
+from matplotlib.ticker import MultipleLocator
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_cold": "tab:green"}
+PSRR_CODES = [0, 16, 31]
+STARTUP_RAMP_S = 1e-6
+STARTUP_TAIL_S = 60e-6  # the bench runs this long after the ramp
+GAIN_NOMINAL = 16.0
+GAIN_BAND = 0.01
+TRIM_CODES = list(range(32))
+SIZE_IN = (6.4, 4.0)
+DPI = 100
+
+
+class DataError(Exception):
+    pass
+
+
+# READERS
+
+def numbers(path, fields, where):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise DataError(f"{path}: {where} is not numeric: {' '.join(fields)}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DataError(f"{path}: {where} holds a value that is not finite")
+    return values
+
+
+def read_wrdata(path, names, span, start_within=0.0):
+    """Columns of a file written by ngspice wrdata with wr_singlescale and wr_vecnames set. The
+    scale must rise strictly and run from span[0] to span[1], so a run cut short is caught."""
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise DataError(f"{path}: empty")
+    if lines[0] != names:
+        raise DataError(f"{path}: header {' '.join(lines[0])}, expected {' '.join(names)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise DataError(f"{path}: line {number} has {len(fields)} fields, expected {len(names)}")
+        rows.append(numbers(path, fields, f"line {number}"))
+    if len(rows) < 2:
+        raise DataError(f"{path}: {len(rows)} data lines")
+    table = np.array(rows)
+    scale = table[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise DataError(f"{path}: {names[0]} does not rise strictly")
+    if not (math.isclose(scale[0], span[0], rel_tol=1e-6, abs_tol=start_within)
+            and math.isclose(scale[-1], span[1], rel_tol=1e-6)):
+        raise DataError(f"{path}: {names[0]} runs from {scale[0]:g} to {scale[-1]:g}, "
+                        f"expected {span[0]:g} to {span[1]:g}")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_csv(path, header):
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        lines = [line for line in csv.reader(handle) if line]
+    if not lines:
+        raise DataError(f"{path}: empty")
+    if [field.strip() for field in lines[0]] != header:
+        raise DataError(f"{path}: header {','.join(lines[0])}, expected {','.join(header)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        rows.append(numbers(path, fields, f"line {number}"))
+    if not rows:
+        raise DataError(f"{path}: no data lines")
+    table = np.array(rows)
+    return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def read_values(spec):
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DataError(f"{path}: header {reader.fieldnames}, expected row,where,value,unit,netlist")
+        values = {}
+        for number, line in enumerate(reader, start=2):
+            key = (line["row"], line["where"])
+            if key in values:
+                raise DataError(f"{path}: line {number} repeats {key[0]} at {key[1]}")
+            values[key] = (line["value"], line["unit"], number)
+    if not values:
+        raise DataError(f"{path}: no data lines")
+    return values
+
+
+def recorded(values, spec, row, where, unit):
+    """One figure of values.csv. Rows are parsed only when drawn from, so that an unrelated
+    row which failed does not stop a plot."""
+    path = spec / "values.csv"
+    if (row, where) not in values:
+        raise DataError(f"{path}: no {row} at {where}")
+    value, found, number = values[(row, where)]
+    if found != unit:
+        raise DataError(f"{path}: {row} at {where} is in {found}, expected {unit}")
+    return numbers(path, [value], f"line {number}")[0]
+
+
+def log_figure(path, name):
+    """A figure that a deck printed as 'name = number' in its run log, printed exactly once."""
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$")
+    found = [match.group(1) for match in map(pattern.match, path.read_text().splitlines()) if match]
+    if len(found) != 1:
+        raise DataError(f"{path}: {name} printed {len(found)} times, expected once")
+    return numbers(path, found, name)[0]
+
+
+def conditions(run):
+    """Supply and temperature from the title line that signoff gives the deck, '* run at ss, 1.62 V, -40 C, ...'."""
+    path = run / "run.sp"
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    match = re.match(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C\b", lines[0] if lines else "")
+    if not match:
+        raise DataError(f"{path}: title line does not give process, supply and temperature")
+    return f"{match.group(2)} V, {match.group(3)} °C"
+
+
+def agree(what, drawn, expected, tolerance):
+    """Figures taken from a drawn curve must match values.csv, or the two come from different runs."""
+    if not math.isclose(drawn, expected, rel_tol=tolerance):
+        raise DataError(f"{what}: {drawn:.6g} from the curve, {expected:.6g} in values.csv")
+
+
+def crossing(x, y, level, falling=True):
+    """First point where y passes level, interpolated linearly as ngspice's meas WHEN does."""
+    for k in range(1, len(y)):
+        if (y[k - 1] > level >= y[k]) if falling else (y[k - 1] < level <= y[k]):
+            return x[k - 1] + (level - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1])
+    return None
+
+
+# DRAWING
+
+def new_chart(rows=1):
+    chart = Figure(figsize=SIZE_IN, dpi=DPI)
+    axes = chart.subplots(rows, 1, sharex=True, squeeze=False)
+    return chart, list(axes[:, 0])
+
+
+def save(chart, out, name):
+    path = out / f"cocgain_{name}.png"
+    partial = path.with_name(path.name + ".part")
+    chart.tight_layout()
+    chart.savefig(partial, format="png", dpi=DPI, metadata={"Software": None})
+    partial.replace(path)
+    return path
+
+
+def corner_runs(spec, bench, folder=lambda corner: corner):
+    runs = {}
+    for corner in CORNERS:
+        run = spec / bench / folder(corner)
+        if not run.is_dir():
+            raise DataError(f"{run}: missing")
+        runs[corner] = run
+    return runs
+
+
+def legend_label(corner, run):
+    return f"{corner}, {conditions(run)}"
+
+
+# PLOTS FROM THE SIGN-OFF RUN
+
+def plot_bandwidth(spec, records, out):
+    values = read_values(spec)
+    curves = {}
+    for corner, run in corner_runs(spec, "bandwidth").items():
+        path = run / "closed_loop.dat"
+        data = read_wrdata(path, ["frequency", "gain_db", "phase_deg"], (100, 100e6))
+        gain_1k = np.interp(3.0, np.log10(data["frequency"]), data["gain_db"])
+        frequency_3db = crossing(data["frequency"], data["gain_db"], gain_1k - 3)
+        if frequency_3db is None:
+            raise DataError(f"{path}: gain never falls 3 dB")
+        agree(f"{path}: -3 dB frequency", frequency_3db / 1e3,
+              recorded(values, spec, "bandwidth", corner, "kHz"), 0.005)
+        curves[corner] = (legend_label(corner, run), data)
+
+    chart, (gain, phase) = bode_chart(curves, "gain_db", "phase_deg", "Gain (dB)", 90)
+    gain.set_title("Closed-loop gain, input pin to vout")
+    return save(chart, out, "closed_loop")
+
+
+def bode_chart(curves, gain_key, phase_key, gain_label, phase_step):
+    chart, (gain, phase) = new_chart(2)
+    for corner, (label, data) in curves.items():
+        gain.semilogx(data["frequency"], data[gain_key], color=COLOURS[corner], label=label)
+        phase.semilogx(data["frequency"], data[phase_key], color=COLOURS[corner])
+    gain.set_ylabel(gain_label)
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.yaxis.set_major_locator(MultipleLocator(phase_step))
+    gain.legend(fontsize=7, loc="lower left")
+    for axes in (gain, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    return chart, (gain, phase)
+
+
+def plot_loop(spec, records, out):
+    values = read_values(spec)
+    curves = {}
+    for corner, run in corner_runs(spec, "loop").items():
+        path = run / "loop_gain.dat"
+        data = read_wrdata(path, ["frequency", "loopdb", "loopph"], (1e3, 1e9))
+        unity = crossing(data["frequency"], data["loopdb"], 0.0)
+        if unity is None:
+            raise DataError(f"{path}: loop gain never falls through 0 dB")
+        margin = 180 + np.interp(unity, data["frequency"], data["loopph"])
+        agree(f"{path}: phase margin", margin,
+              recorded(values, spec, "phase_margin", corner, "deg"), 0.005)
+        curves[corner] = (legend_label(corner, run), data)
+
+    chart, (gain, phase) = bode_chart(curves, "loopdb", "loopph", "Loop gain (dB)", 180)
+    gain.axhline(0, color="grey", linewidth=0.8)
+    phase.axhline(-180, color="grey", linewidth=0.8)
+    gain.set_title("Loop gain by double injection")
+    return save(chart, out, "loop_gain")
+
+
+def plot_psrr(spec, records, out):
+    values = read_values(spec)
+    curves = {}
+    for corner, run in corner_runs(spec, "psrr").items():
+        worst = None
+        for code in PSRR_CODES:
+            data = read_wrdata(run / f"psrr_ac_c{code}.dat", ["frequency", "psrr_db"], (100, 100e6))
+            if worst is not None and not np.array_equal(data["frequency"], worst["frequency"]):
+                raise DataError(f"{run / f'psrr_ac_c{code}.dat'}: frequencies differ from code {PSRR_CODES[0]}")
+            if worst is None:
+                worst = data
+            else:
+                worst["psrr_db"] = np.minimum(worst["psrr_db"], data["psrr_db"])
+        ripple = [recorded(values, spec, "psrr_10k", corner, "dB"), recorded(values, spec, "psrr_1m", corner, "dB")]
+        curves[corner] = (legend_label(corner, run), worst, ripple)
+
+    chart, (axes,) = new_chart()
+    for corner, (label, data, ripple) in curves.items():
+        axes.semilogx(data["frequency"], data["psrr_db"], color=COLOURS[corner], label=label)
+        axes.semilogx([10e3, 1e6], ripple, "o", color=COLOURS[corner], markerfacecolor="none")
+    axes.plot([], [], "o", color="grey", markerfacecolor="none", label="100 mVpp ripple, transient")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection (dB)")
+    axes.set_title("Output-referred supply rejection, worst of codes 0, 16, 31")
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(True, which="both", alpha=0.3)
+    return save(chart, out, "psrr")
+
+
+def plot_noise(spec, records, out):
+    values = read_values(spec)
+    curves = {}
+    for corner, run in corner_runs(spec, "noise").items():
+        path = run / "noise_input.dat"
+        data = read_wrdata(path, ["frequency", "inoise_spectrum"], (1e3, 100e3))
+        density = data["inoise_spectrum"] * 1e9
+        agree(f"{path}: noise at 10 kHz", float(np.interp(4.0, np.log10(data["frequency"]), density)),
+              recorded(values, spec, "noise_10k", corner, "nV/rtHz"), 0.001)
+        curves[corner] = (legend_label(corner, run), data["frequency"], density)
+
+    chart, (axes,) = new_chart()
+    for corner, (label, frequency, density) in curves.items():
+        axes.semilogx(frequency, density, color=COLOURS[corner], marker=".", label=label)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise density (nV/rtHz)")
+    axes.set_title("Input-referred noise at the input pin")
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", alpha=0.3)
+    return save(chart, out, "noise")
+
+
+def plot_startup(spec, records, out):
+    values = read_values(spec)
+    runs = corner_runs(spec, "startup", lambda corner: f"{corner}_ramp_s_{STARTUP_RAMP_S:g}")
+    curves = {}
+    for corner, run in runs.items():
+        # The transient's first saved point is 0.1 ns, not 0
+        data = read_wrdata(run / "startup.dat", ["time", "v(vdd)", "v(vout)"],
+                           (0, STARTUP_RAMP_S + STARTUP_TAIL_S), start_within=1e-9)
+        settle = recorded(values, spec, "startup", f"{corner} ramp_s={STARTUP_RAMP_S:g}", "us")
+        curves[corner] = (legend_label(corner, run), data, settle)
+
+    chart, (supply, output) = new_chart(2)
+    last = STARTUP_RAMP_S * 1e6 + max(settle for label, data, settle in curves.values())
+    for corner, (label, data, settle) in curves.items():
+        time_us = data["time"] * 1e6
+        supply.plot(time_us, data["v(vdd)"], color=COLOURS[corner], label=label)
+        output.plot(time_us, data["v(vout)"], color=COLOURS[corner])
+        settled = STARTUP_RAMP_S * 1e6 + settle
+        output.plot(settled, np.interp(settled, time_us, data["v(vout)"]), "v", color=COLOURS[corner])
+    output.plot([], [], "v", color="grey", label="settled within 5 mV")
+    supply.set_ylabel("vdd (V)")
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("Time (us)")
+    output.set_xlim(0, min(max(10, 2 * last), (STARTUP_RAMP_S + STARTUP_TAIL_S) * 1e6))
+    supply.set_title(f"Start-up, {STARTUP_RAMP_S * 1e6:g} us supply ramp")
+    supply.legend(fontsize=7, loc="lower right")
+    output.legend(fontsize=7, loc="lower right")
+    for axes in (supply, output):
+        axes.grid(True, alpha=0.3)
+    return save(chart, out, "startup")
+
+
+def plot_montecarlo(spec, records, out):
+    values = read_values(spec)
+    path = spec / "values.csv"
+    equal = {where: recorded(values, spec, row, where, "V/V") for row, where in values if row == "gain_mismatch"}
+    if not equal:
+        raise DataError(f"{path}: no gain_mismatch rows")
+    places = {re.sub(r" sample \d+$", "", where) for where in equal}
+    match = re.fullmatch(r"(\w+) vdd=([\d.]+)", places.pop()) if len(places) == 1 else None
+    if not match:
+        raise DataError(f"{path}: gain_mismatch rows are not samples of one corner and supply")
+
+    # values.csv holds only the series network's sigma, so each sample's gain is read from its log
+    series = {}
+    for where, value in equal.items():
+        run = spec / "montecarlo" / re.sub(r"[ =]", "_", where)
+        log = run / "run.log"
+        agree(f"{log}: gain_vv", log_figure(log, "gain_vv"), value, 1e-9)
+        series[where] = log_figure(log, "gain_series16_vv")
+    folders = {run.name for run in (spec / "montecarlo").glob("*_sample_*")}
+    if folders != {re.sub(r"[ =]", "_", where) for where in equal}:
+        raise DataError(f"{spec / 'montecarlo'}: sample folders differ from the gain_mismatch rows of {path}")
+
+    gains = {"equal": np.array(list(equal.values())), "series16": np.array(list(series.values()))}
+    sigmas = {}
+    for network, gain in gains.items():
+        rows = [key for key in values if key[0] == f"gain_sigma_{network}"]
+        if len(rows) != 1:
+            raise DataError(f"{path}: {len(rows)} gain_sigma_{network} rows, expected one")
+        sigmas[network] = recorded(values, spec, *rows[0], "V/V")
+        agree(f"{path}: gain_sigma_{network}", float(np.std(gain, ddof=1)), sigmas[network], 1e-6)
+
+    chart, (axes,) = new_chart()
+    low = min(gain.min() for gain in gains.values())
+    high = max(gain.max() for gain in gains.values())
+    bins = np.linspace(low, high, 21)
+    labels = {"equal": "equal-area network", "series16": "sixteen series units"}
+    colours = {"equal": "tab:blue", "series16": "tab:orange"}
+    for network, gain in gains.items():
+        axes.hist(gain, bins=bins, alpha=0.6, color=colours[network],
+                  label=f"{labels[network]}, sigma {sigmas[network]:.4f} V/V")
+    axes.set_xlabel("Gain at 1 kHz (V/V)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Gain over {len(gains['equal'])} mismatch samples, {match.group(1)}, {match.group(2)} V")
+    axes.legend(fontsize=7)
+    axes.grid(True, alpha=0.3)
+    return save(chart, out, "gain_histogram")
+
+
+def plot_offset_trim(spec, records, out):
+    path = spec / "model" / "tt" / "offset_codes.csv"
+    data = read_csv(path, ["code", "transistor_mv", "model_mv"])
+    if list(data["code"]) != TRIM_CODES:
+        raise DataError(f"{path}: {len(data['code'])} rows, expected codes 0 to 31 in order")
+
+    chart, (axes,) = new_chart()
+    axes.plot(data["code"], data["transistor_mv"], "o", color="black", markerfacecolor="none",
+              label="transistors")
+    axes.plot(data["code"], data["model_mv"], color="tab:blue", label="model")
+    axes.axhline(0, color="grey", linewidth=0.8)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Input offset (mV)")
+    axes.set_title("Input offset against trim code, tt")
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    return save(chart, out, "offset_trim")
+
+
+# PLOTS FROM THE MODEL RECORDS
+
+def plot_offset_temperature(spec, records, out):
+    path = records / "offset_temperature.csv"
+    data = read_csv(path, ["temp_c", "code", "offset_mv"])
+    temperatures = sorted(set(data["temp_c"]))
+    curves = {}
+    for temperature in temperatures:
+        at = data["temp_c"] == temperature
+        order = np.argsort(data["code"][at])
+        codes = data["code"][at][order]
+        if list(codes) != TRIM_CODES:
+            raise DataError(f"{path}: codes at {temperature:g} C are not 0 to 31, each once")
+        curves[temperature] = (codes, data["offset_mv"][at][order])
+
+    chart, (axes,) = new_chart()
+    # one line per temperature, keyed by a colour bar, since a legend of 27 entries does not fit
+    scale = matplotlib.colors.Normalize(min(temperatures), max(temperatures))
+    colours = matplotlib.colormaps["coolwarm"]
+    for temperature, (codes, offset) in curves.items():
+        axes.plot(codes, offset, color=colours(scale(temperature)), linewidth=1)
+    bar = chart.colorbar(matplotlib.cm.ScalarMappable(norm=scale, cmap=colours), ax=axes)
+    bar.set_label("Temperature (°C)")
+    axes.axhline(0, color="grey", linewidth=0.8)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Input offset (mV)")
+    axes.set_title("Model: input offset against trim code, tt fit")
+    axes.grid(True, alpha=0.3)
+    return save(chart, out, "offset_temperature")
+
+
+def plot_psrr_model(spec, records, out):
+    path = records / "psrr_model.csv"
+    data = read_csv(path, ["freq_hz", "psrr_db"])
+    if len(data["freq_hz"]) < 2 or data["freq_hz"][0] <= 0 or np.any(np.diff(data["freq_hz"]) <= 0):
+        raise DataError(f"{path}: frequencies must be positive and rise strictly, over two points or more")
+
+    chart, (axes,) = new_chart()
+    axes.semilogx(data["freq_hz"], data["psrr_db"], color="tab:blue")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection (dB)")
+    axes.set_title("Model: supply rejection")
+    axes.grid(True, which="both", alpha=0.3)
+    return save(chart, out, "psrr_model")
+
+
+def plot_gain_source(spec, records, out):
+    path = records / "gain_source.csv"
+    data = read_csv(path, ["source_ohm", "gain_vv"])
+    source = data["source_ohm"]
+    if len(source) < 2 or source[0] < 0 or np.any(np.diff(source) <= 0):
+        raise DataError(f"{path}: source resistances must not be negative and must rise strictly")
+
+    chart, (axes,) = new_chart()
+    axes.axhspan(GAIN_NOMINAL * (1 - GAIN_BAND), GAIN_NOMINAL * (1 + GAIN_BAND), color="tab:green",
+                 alpha=0.15, label=f"{GAIN_NOMINAL:g} V/V ± {GAIN_BAND:.0%}")
+    axes.plot(source, data["gain_vv"], color="tab:blue", marker=".", label="model")
+    if source[0] > 0 and source[-1] / source[0] >= 100:
+        axes.set_xscale("log")
+    axes.set_xlabel("Source resistance (ohm)")
+    axes.set_ylabel("Gain (V/V)")
+    axes.set_title("Model: gain against source resistance")
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    return save(chart, out, "gain_source")
+
+
+PLOTS = {
+    "bandwidth": plot_bandwidth,
+    "loop": plot_loop,
+    "psrr": plot_psrr,
+    "noise": plot_noise,
+    "startup": plot_startup,
+    "montecarlo": plot_montecarlo,
+    "offset_trim": plot_offset_trim,
+    "offset_temperature": plot_offset_temperature,
+    "psrr_model": plot_psrr_model,
+    "gain_source": plot_gain_source,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run and the model records.")
+    parser.add_argument("--spec", type=Path, default=ROOT / "build/signoff/cocgain/spec",
+                        help="the sign-off run's spec folder (default: %(default)s)")
+    parser.add_argument("--records", type=Path, default=ROOT / "build/records",
+                        help="the model records' folder (default: %(default)s)")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="where the PNG files go (default: %(default)s)")
+    parser.add_argument("--only", help="plots to draw, with commas between them: " + ", ".join(PLOTS))
+    arguments = parser.parse_args()
+
+    names = list(PLOTS)
+    if arguments.only:
+        names = [name.strip() for name in arguments.only.split(",") if name.strip()]
+        unknown = [name for name in names if name not in PLOTS]
+        if unknown or not names:
+            parser.error(f"unknown plot {', '.join(unknown) or '(none given)'}; choose from {', '.join(PLOTS)}")
+    if not arguments.out.is_dir():
+        parser.error(f"{arguments.out}: no such folder")
+
+    failed = []
+    for name in names:
+        try:
+            path = PLOTS[name](arguments.spec, arguments.records, arguments.out)
+        except DataError as error:
+            print(f"plot_datasheet: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
+        print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+    if failed:
+        print(f"plot_datasheet: not drawn: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,6 +12,9 @@ theta = 16 with sigma_theta = 2 K_p theta / sqrt(A_T). R_B also carries a short 
 same poly that makes up for the 100 Ohm of pad and package in front of R_A, so the ratio is 16
 from the pin, not from the macro's vin.
 
+The datasheet, with every figure, the trim procedure, the area and the minimum ADC sampling
+time, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Block diagram
 
 ```
@@ -60,10 +63,11 @@ from the pin, not from the macro's vin.
 
 ## Results
 
-Figures from `make signoff` on this tree, which runs `signoff run signoff/cocgain.toml`. The op-amp
-and the gain network are simulated from their extracted layouts (capacitance, with the array's
-bus resistance computed from the drawn geometry). The bias, the DAC and the wiring between blocks
-are schematics with estimated loads, so signoff labels the rows "met on the schematic". Each
+Figures from `make signoff` on this tree, which runs `signoff run signoff/cocgain.toml` and ends
+SIGNOFF PASS. The op-amp and the gain network are simulated from their extracted layouts
+(capacitance, with the array's bus resistance computed from the drawn geometry). The bias, the
+DAC and the wiring between blocks are schematics with estimated loads, so signoff labels the
+rows "met on the schematic". Each
 figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
 ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R, high C) unless the row
 names fewer.
@@ -85,15 +89,22 @@ names fewer.
 | Loop phase margin, double injection | at least 55 deg | 64.2 deg (gain margin 19.2 dB) | ff_hot |
 | Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.13 us | ss_cold, 1 us ramp |
 | Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.4 nV/rtHz | ff_hot |
-| Model agreement | at most 0.2% | not built yet | |
+| Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | ff_hot |
+| Model's fitted open-loop gain (model_a0, own row) | at least 70 dB | 75.7 dB | ff_hot |
+| ADC acquisition to 0.22 mV (own stretch row) | no limit | 866 to 1064 ns | ff_hot slowest |
 
 The two drawn blocks also carry rows of their own, on their extracted layouts: the op-amp's
 open-loop gain with the gain network and ADC on its output is 75.7 to 77.5 dB (at least 74 dB),
 and the array's ratio R_B / R_A is 16.402 at every corner (16.31 to 16.46). Both configurations
 end SIGNOFF PASS with no DRC error and an LVS match.
 
-The rows still open, and every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints.
+The model row compares the Verilog-A model (model/cocgain.va, built by OpenVAF) with the
+transistors in the gain bench's fixture at each corner. The model bench fits every parameter of
+the model from transistor runs of the blocks at that corner. The one stretch row still missed
+(supply rejection at 1 MHz) is listed in `signoff/pending`, which CI prints.
+
+cocgain has no logic. The trim code is a static pin, and the inverters that drive the DAC's
+switches are transistors inside the DAC block, so no OpenROAD flow and no logic fault apply.
 
 ## Running it
 
@@ -108,15 +119,20 @@ Two commands on a fresh machine, from the repository's root:
 from their scripts into build/layout (`make layout`). While designing, `make sim BENCH=gain
 CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
 the crossed corners outside CI (figures in doc/verification.rst), and `make pictures` redraws
-the layout pictures in doc/ from the GDS.
+the layout pictures in doc/ from the GDS. `make records` runs the model bench at tt and then
+the model's long records (offset at every code over temperature, supply rejection against
+frequency, gain against source resistance) into build/records. `make datasheet` draws the
+datasheet's plots in doc/ from the last sign-off run and those records, with matplotlib, which
+it installs.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command, which runs the benches at every corner and judges each row.
   Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed is on the pending list.
-- ngspice 45 with libngspice (the trim bench drives the shared library), and the sky130A PDK
+- ngspice 45 with libngspice (the trim and model benches drive the shared library), and the sky130A PDK
   under `$PDK_ROOT`.
+- OpenVAF, which compiles the Verilog-A model (`make model`).
 - Magic 8.3 and Netgen, which build and check the layouts, and the klayout module of
   `$PYTHON_EXE` for the layout pictures.
 - Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
@@ -138,9 +154,10 @@ with `TrimError`. A clean run takes 15 reads.
 |---|---|
 | design/ | one subcircuit per file, the top level, and the two scripts that type out the regular netlists (the DAC and the series network) |
 | layout/ | one Magic Tcl script per drawn block, placing the kit's device generators |
-| benches/ | ngspice decks, one per figure group, the trim bench and two post scripts |
+| benches/ | ngspice decks, one per figure group, the trim and model benches, the model's records and two post scripts |
+| model/ | the Verilog-A model |
 | trim/ | the production trim procedure |
 | signoff/ | the macro's configuration, one for each drawn block, the locked limits and the pending list |
 | crossed/ | the configuration of the crossed-corner runs, outside CI |
 | tests/ | unit tests, their cases and case generators in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes, verification notes, the layout pictures and their script |
+| doc/ | datasheet, design review table, design notes, verification notes, the plots and the two scripts that draw them |
