@@ -108,9 +108,10 @@ Run time
 --------
 
 A fresh clone with an empty HOME and the shared folder beside it passed ``.ci/run`` in
-6 min 36 s of wall time on 8 cores: 768 unit tests, both layouts, then the three sign-off runs.
-The macro's run takes most of it, about 6 minutes, of which the spec rows are 368 s and the
-two faults 46 s. The drawn blocks' own runs take under 20 s each. The target is 30 minutes.
+9 min 30 s of wall time on 8 cores (58 min of CPU): 836 unit tests, both layouts, the model
+build, then the three sign-off runs, all ending SIGNOFF PASS. The macro's run takes most of it,
+about 9 minutes, of which the spec rows are 425 s and the four faults 114 s. The drawn blocks'
+own runs take under 20 s each. The target is 30 minutes.
 
 Not covered yet
 ---------------
