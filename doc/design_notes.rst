@@ -188,8 +188,9 @@ Model
   ss_cold 6 dB off at 10 kHz, where a large input-referred term rolls off with the dominant
   pole. Fix: an input-referred coefficient kin through the gain stage, plus
   aps (1 + s/wz) / (1 + s/wp)^2 around it. The model's closed-loop rejection then lies within
-  0.5 dB of the transistors up to 200 kHz and within 3.3 dB up to 10 MHz at every corner
-  (``signoff sim`` of the model bench, op-amp and array extracted).
+  0.5 dB of the transistors up to 200 kHz and within 3.3 dB up to 10 MHz at every corner. These
+  are the fit's residuals on the supply ripple of the model bench's ``signoff sim`` runs at the
+  four corners (op-amp and array extracted), computed by a scratch script that was not kept.
 
 Op-amp fault
 ------------
