@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import CLOSED, CODES, MID_CODE, OSDI, TRIM_PINS, model_instance, model_offset, set_code  # noqa: E402
+from model import CLOSED, CODES, OSDI, TRIM_PINS, closed_loop, model_instance, model_offset  # noqa: E402
 from spice_session import Ngspice, SimulationError  # noqa: E402
 
 TEMPERATURES = sorted(set(range(-40, 90, 5)) | {27})
@@ -47,31 +47,16 @@ def load_parameters(path):
     return parameters
 
 
-def offsets_over_temperature(spice, folder, parameters):
+def closed_loop_records(spice, folder, parameters):
+    """Offset at every code and temperature, and the supply rejection at tnom, from the model
+    bench's own closed-loop run."""
     deck = folder / "records_offset.sp"
     deck.write_text(CLOSED.format(includes=f".param vdd={parameters['vdd0']}", trim_pins=TRIM_PINS,
                                   dut=model_instance(parameters)))
-    spice.command(f"source {deck}")
-    read = model_offset(parameters)
-    rows = []
-    for temp in TEMPERATURES:
-        spice.command(f"option temp={temp}")
-        for code in range(CODES):
-            set_code(spice, code)
-            spice.command("op")
-            rows.append((temp, code, read(spice) * 1e3))
-    return rows
-
-
-def supply_rejection(spice, parameters):
-    spice.command(f"option temp={parameters['tnom']}")
-    set_code(spice, MID_CODE)
-    spice.command("op")
-    spice.command("alter @vdd[acmag]=1")
-    spice.command("ac dec 20 100 10meg")
-    frequency = spice.vector("frequency").real
-    ripple = abs(spice.vector("v(vout)"))
-    return list(zip(frequency, -20 * np.log10(ripple)))
+    temperatures = [parameters["tnom"]] + [temp for temp in TEMPERATURES if temp != parameters["tnom"]]
+    offsets, _, (frequency, ripple) = closed_loop(spice, deck, temperatures, model_offset(parameters))
+    rows = [(temp, code, offsets[temp][code] * 1e3) for temp in sorted(offsets) for code in range(CODES)]
+    return rows, list(zip(frequency, -20 * np.log10(abs(ripple))))
 
 
 def gain_against_source(spice, folder, parameters):
@@ -110,8 +95,7 @@ def main():
             spice = Ngspice(log)
             spice.command("set num_threads=1")
             spice.command(f"osdi {OSDI}")
-            offsets = offsets_over_temperature(spice, folder, parameters)
-            rejection = supply_rejection(spice, parameters)
+            offsets, rejection = closed_loop_records(spice, folder, parameters)
             gains = gain_against_source(spice, folder, parameters)
     except (OSError, ValueError, SimulationError) as error:
         print(f"model records: {type(error).__name__}: {error}", file=sys.stderr)
