@@ -14,7 +14,10 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
-XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0 net_vin inn_tap net_vout inn cocgain_core
+* ENABLE, high through 1 kOhm
+REN vdd en 1k
+
+XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 net_vin inn_tap net_vout inn cocgain_core
 XNET array_vin inn_tap array_vout 0 cocgain_rnet
 RBUSA net_vin array_vin 0.62
 RBUSB array_vout net_vout 5.6

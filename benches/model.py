@@ -50,7 +50,8 @@ VC c 0 {vc}
 .end
 """
 
-TRIM_PINS = "\n".join(f"ET{bit} t{bit} 0 vdd 0 0\nRT{bit} t{bit} trim{bit} 1k" for bit in range(BITS - 1, -1, -1))
+TRIM_PINS = "\n".join([f"ET{bit} t{bit} 0 vdd 0 0\nRT{bit} t{bit} trim{bit} 1k" for bit in range(BITS - 1, -1, -1)]
+                      + ["REN vdd en 1k"])
 
 # The macro at zero input, as the trim bench holds it
 CLOSED = """cocgain model: closed loop at zero input
@@ -87,7 +88,7 @@ CADC adc 0 4p
 .end
 """
 
-DUT_NODES = "vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0"
+DUT_NODES = "vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0"
 TRANSISTORS = f"XDUT {DUT_NODES} cocgain"
 
 

@@ -29,6 +29,9 @@ RT3 0 trim3 1k
 RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
+
+* ENABLE, high through 1 kOhm
+REN vdd en 1k
 {dut}
 RADC vout adc 500
 CADC adc 0 4p

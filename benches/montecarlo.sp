@@ -12,17 +12,20 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
+* ENABLE, high through 1 kOhm
+REN vdd en 1k
+
 * EQUAL-AREA AMPLIFIER, the macro itself
 RPAD pin vin 100
 RCM vcmsrc vcm 1k
-XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0 cocgain
+XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 
 * COMPARISON AMPLIFIER, same core with R_B as sixteen series units
 RPADS pin svin 100
 RCMS vcmsrc svcm 1k
-XCMP svin svcm svout trim4 trim3 trim2 trim1 trim0 vdd 0 snet_vin sinn_tap snet_vout sinn cocgain_core
+XCMP svin svcm svout trim4 trim3 trim2 trim1 trim0 en vdd 0 snet_vin sinn_tap snet_vout sinn cocgain_core
 XNETS snet_vin sinn_tap snet_vout 0 cocgain_rnet_series16
 RWINNS sinn_tap sinn 2
 CWTAPS sinn_tap 0 20f

@@ -18,8 +18,11 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
-XBIAS pbias vdd 0 cocgain_bias
-XDAC trim4 trim3 trim2 trim1 trim0 outa outb inp pbias vdd 0 cocgain_trimdac
+* ENABLE, high through 1 kOhm
+REN vdd en 1k
+
+XBIAS pbias en vdd 0 cocgain_bias
+XDAC trim4 trim3 trim2 trim1 trim0 en outa outb inp pbias vdd 0 cocgain_trimdac
 XAMP inp inn out outa outb pbias vdd 0 cocgain_opamp
 XNET vin vsum out 0 cocgain_rnet
 

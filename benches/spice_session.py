@@ -27,6 +27,8 @@ class Ngspice:
     def __init__(self, log):
         self.log = log
         self.errors = []
+        self.stepped = False
+        self.stepped_commands = 0
         self.lib = ctypes.CDLL("libngspice.so.0")
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -40,6 +42,8 @@ class Ngspice:
         lowered = body.lower()
         if lowered.startswith(("error", "fatal")) or "aborted" in lowered or "timestep too small" in lowered:
             self.errors.append(body.strip())
+        if "gmin stepping" in lowered or "source stepping" in lowered:
+            self.stepped = True
         return 0
 
     def _exit(self, status, _unload, _quit, _ident, _user):
@@ -47,8 +51,12 @@ class Ngspice:
         return 0
 
     def command(self, text):
+        """Runs one command. stepped_commands counts those whose solution needed gmin or source
+        stepping."""
         self.errors.clear()
+        self.stepped = False
         status = self.lib.ngSpice_Command(text.encode())
+        self.stepped_commands += self.stepped
         if status != 0 or self.errors:
             raise SimulationError(f"'{text}': " + ("; ".join(self.errors) or f"status {status}"))
 

@@ -20,7 +20,10 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
-XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd 0 cocgain
+* ENABLE, high through 1 kOhm
+REN vdd en 1k
+
+XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 

@@ -1,6 +1,6 @@
 * cocgain: x16 inverting amplifier, top level
-.subckt cocgain vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss
-XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss net_vin inn_tap net_vout inn cocgain_core
+.subckt cocgain vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss
+XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn cocgain_core
 XNET array_vin inn_tap array_vout vss cocgain_rnet
 
 * Array buses, from the drawn geometry of the network's layout. Extraction gives capacitance
@@ -14,10 +14,10 @@ RWINN inn_tap inn 2
 CWTAP inn_tap vss 20f
 .ends cocgain
 
-.subckt cocgain_core vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss net_vin inn_tap net_vout inn
-XBIAS pbias vdd vss cocgain_bias
+.subckt cocgain_core vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn
+XBIAS pbias en vdd vss cocgain_bias
 XAMP inp inn out outa outb pbias vdd vss cocgain_opamp
-XDAC trim4 trim3 trim2 trim1 trim0 outa outb inp pbias vdd vss cocgain_trimdac
+XDAC trim4 trim3 trim2 trim1 trim0 en outa outb inp pbias vdd vss cocgain_trimdac
 
 * WIRE LOADS
 * Estimates for the wires between blocks until the top level is drawn. The op-amp and the array

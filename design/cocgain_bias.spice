@@ -1,4 +1,4 @@
-.subckt cocgain_bias pbias vdd vss
+.subckt cocgain_bias pbias en vdd vss
 
 * CORE
 * Beta multiplier in weak inversion, I = n U_T ln(4) / R, so v(rtop) is the run indicator.
@@ -34,7 +34,19 @@ XC2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XM5 running pbias nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, leaks under 0.1 nA at ff_hot
 XM11 running start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XMS, sinks the kick current while start is high
 XM6 running pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two pbias units, releases once the core carries half the kick
-XM7 start running vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, long L for leakage
-XM8 start running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, long L for leakage
+
+* start = NOR(running, en_b). Power-down holds the dead state on purpose, so the gate keeps the
+* kick off while en is low, and the edge that releases pbias fires it.
+XM7 startp running vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, long L for leakage
+XM7B start en_b startp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 start running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8B start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 to 8 uA pull-down on pbias, gate at vss when running
+
+* POWER-DOWN
+* en low takes pbias to vdd and nbias to vss, so every mirror on pbias and the core are off.
+XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static level, L=0.5 for leakage
+XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the 4 pF in about 0.1 us
+XPD nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the core's gate against leakage
 .ends

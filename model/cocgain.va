@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module cocgain(vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss);
-    inout vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss;
-    electrical vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss;
+module cocgain(vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, en, vdd, vss);
+    inout vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, en, vdd, vss;
+    electrical vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, en, vdd, vss;
     electrical inn, stage, ripple, smooth;
 
     // NETWORK
@@ -35,7 +35,7 @@ module cocgain(vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss);
     parameter real fps = 1.0e6 from (0:inf);        // its double pole
     parameter real idd = 100.0e-6 from [0:inf);     // quiescent supply current
 
-    real half, b0, b1, b2, b3, b4, dt, vos;
+    real half, on, b0, b1, b2, b3, b4, dt, vos;
 
     analog begin
         // trim pins, a smooth threshold at half the supply
@@ -45,6 +45,7 @@ module cocgain(vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss);
         b2 = 0.5 * (1 + tanh((V(trim2, vss) - half) / vlogic));
         b3 = 0.5 * (1 + tanh((V(trim3, vss) - half) / vlogic));
         b4 = 0.5 * (1 + tanh((V(trim4, vss) - half) / vlogic));
+        on = 0.5 * (1 + tanh((V(en, vss) - half) / vlogic));
 
         // offset against code and temperature
         dt = $temperature - `P_CELSIUS0 - tnom;
@@ -65,11 +66,11 @@ module cocgain(vin, vcm, vout, trim4, trim3, trim2, trim1, trim0, vdd, vss);
         I(smooth, vss) <+ V(smooth, vss) - V(ripple, vss);
         I(smooth, vss) <+ ddt(V(smooth, vss)) / (`M_TWO_PI * fps);
 
-        // output, balanced at vcm
-        I(vout, vss) <+ (V(vout, vcm) - V(stage, vss)
-                         - aps * (V(smooth, vss) + ddt(V(smooth, vss)) / (`M_TWO_PI * fzps))) / rout;
+        // output, balanced at vcm, and open with en low, so that vout follows vin through the network
+        I(vout, vss) <+ on * (V(vout, vcm) - V(stage, vss)
+                              - aps * (V(smooth, vss) + ddt(V(smooth, vss)) / (`M_TWO_PI * fzps))) / rout;
 
-        // supply current
-        I(vdd, vss) <+ idd;
+        // supply current, none with en low
+        I(vdd, vss) <+ on * idd;
     end
 endmodule

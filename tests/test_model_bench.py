@@ -208,7 +208,7 @@ def test_gain_decks(tmp_path, monkeypatch):
     assert "XDUT" not in model_deck and "NDUT" in model_deck and "pre_osdi" in model_deck
 
     text = model.GAIN_DECK.read_text()
-    changed = text.replace("trim1 trim0 vdd 0 cocgain", "trim0 trim1 vdd 0 cocgain")
+    changed = text.replace("trim1 trim0 en vdd 0 cocgain", "trim0 trim1 en vdd 0 cocgain")
     assert changed != text
     (tmp_path / "gain.sp").write_text(changed)
     monkeypatch.setattr(model, "GAIN_DECK", tmp_path / "gain.sp")
