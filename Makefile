@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout model records datasheet pictures clean
+.PHONY: all signoff test unit sim deps layout model records sigma datasheet pictures clean
 
 all: test
 
@@ -33,6 +33,14 @@ build/model/cocgain.osdi: model/cocgain.va
 records: model
 	signoff sim $(CONFIG) model --corner tt --out build/records/fit
 	$(PYTHON) benches/model_records.py build/records/fit/spec/model/tt/parameters.json build/records
+
+# The sigma ratio of the two networks over 300 fixed-seed samples, with its 95% interval. The
+# locked row takes 40 samples; this record, too long for CI, shows how far those 40 can move.
+SIGMA_SAMPLES := 300
+sigma: layout
+	signoff sim $(CONFIG) montecarlo --corner tt --samples $(SIGMA_SAMPLES) --at vdd=1.62
+	mkdir -p build/records
+	$(PYTHON) benches/sigma_ratio.py build/signoff/cocgain.sim.montecarlo/spec/montecarlo | tee build/records/sigma_ratio.txt
 
 # The datasheet's plots in doc/, from the last sign-off run and the model records. Run
 # make signoff and make records first.

@@ -26,7 +26,10 @@ CADC adc 0 4p
 RPADS pin svin 100
 RCMS vcmsrc svcm 1k
 XCMP svin svcm svout trim4 trim3 trim2 trim1 trim0 en vdd 0 snet_vin sinn_tap snet_vout sinn cocgain_core
-XNETS snet_vin sinn_tap snet_vout 0 cocgain_rnet_series16
+XNETS sarray_vin sinn_tap sarray_vout 0 cocgain_rnet_series16
+* buses of the drawn comparison array, from its geometry as for the macro's array
+RBUSAS snet_vin sarray_vin 1.06
+RBUSBS sarray_vout snet_vout 14.2
 RWINNS sinn_tap sinn 2
 CWTAPS sinn_tap 0 20f
 RADCS svout sadc 500

@@ -58,9 +58,13 @@ def nodesets(text):
         match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
         if not match:
             raise SimulationError(f"unreadable node voltage line: {line!r}")
-        node, value = match.group(1), float(match.group(2))
+        node = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
         if not math.isfinite(value):
-            raise SimulationError(f"node {node} is {value}")
+            raise SimulationError(f"node {node} is {match.group(2)}")
         if not NODESET_SKIP.search(node):
             lines.append(f".nodeset v({node})={value:.9g}")
     if not lines:

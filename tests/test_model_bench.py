@@ -293,6 +293,18 @@ def test_model_supply_current(closed_loop):
     assert closed_loop["idd_a"] == pytest.approx(PARAMETERS["idd"], rel=1e-9)
 
 
+@pytest.mark.parametrize("level", [0.65, 0.75])
+def test_model_with_en_low_follows_its_input(compiled, level):
+    deck = model_records.GAIN.format(vdd=1.8, dut=model.model_instance(PARAMETERS))
+    assert deck.count("REN vdd en 1k") == 1 and deck.count("VSIG pin 0 dc 0.7 ac 1") == 1
+    deck = deck.replace("REN vdd en 1k", "REN 0 en 1k").replace("VSIG pin 0 dc 0.7 ac 1", f"VSIG pin 0 dc {level} ac 1")
+    lines = ["op", "let vout_v = v(vout)", "let idd_a = -i(vdd)", "print vout_v idd_a"]
+    figures = model.run_batch(with_control(deck, compiled / "cocgain.osdi", lines), compiled / "off.sp",
+                              ["vout_v", "idd_a"])
+    assert figures["vout_v"] == pytest.approx(level, abs=1e-9)
+    assert abs(figures["idd_a"]) < 1e-12
+
+
 def test_model_supply_rejection(closed_loop):
     ripple = complex(closed_loop["ripple_re"], closed_loop["ripple_im"])
     term = supply_term(PARAMETERS, RIPPLE_FREQUENCY)

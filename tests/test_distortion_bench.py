@@ -1,0 +1,60 @@
+"""The distortion bench's harmonic read-out on amplifiers with known harmonics."""
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "benches" / "distortion.sp"
+INCLUDE = ".include $ROOT/design/cocgain.spice"
+AMPLITUDE = 0.025
+GAIN = 16.0
+
+
+def run_bench(folder, case, params=""):
+    deck = DECK.read_text()
+    assert deck.count(INCLUDE) == 1 and "{vdd}" in deck
+    circuit = params + (CASES / case).read_text()
+    (folder / "distortion.sp").write_text(deck.replace(INCLUDE, circuit).replace("{vdd}", "1.8"))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", "distortion.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return done, figures
+
+
+def harmonics(square, cube):
+    """Second and third harmonic against the fundamental for -16 x + a x^2 + b x^3."""
+    first = GAIN * AMPLITUDE - 0.75 * cube * AMPLITUDE ** 3
+    return abs(0.5 * square * AMPLITUDE ** 2 / first), abs(0.25 * cube * AMPLITUDE ** 3 / first)
+
+
+@pytest.mark.parametrize("square, cube", [(0.128, 3.24), (0.0128, 32.4), (-0.128, -3.24)])
+def test_known_harmonics(tmp_path, square, cube):
+    done, figures = run_bench(tmp_path, "distortion_polynomial.sp", f".param square={square} cube={cube}\n")
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    second, third = harmonics(square, cube)
+    assert figures["h2_db"] == pytest.approx(20 * math.log10(second), abs=0.01)
+    assert figures["h3_db"] == pytest.approx(20 * math.log10(third), abs=0.01)
+    assert figures["thd_db"] == pytest.approx(10 * math.log10(second ** 2 + third ** 2), abs=0.01)
+    assert figures["fundamental_vpp"] == pytest.approx(2 * GAIN * AMPLITUDE, rel=0.01)
+    assert figures["floor_db"] < -150
+
+
+def test_pure_gain_reads_below_the_limit_by_far(tmp_path):
+    done, figures = run_bench(tmp_path, "distortion_polynomial.sp", ".param square=0 cube=0\n")
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert figures["thd_db"] < -150
+
+
+def test_output_off_its_level_gives_no_figure(tmp_path):
+    done, figures = run_bench(tmp_path, "distortion_flat.sp")
+    assert figures["fundamental_vpp"] < 1e-6
+    assert "thd_db" not in figures
