@@ -73,7 +73,7 @@ clean:
 # Crossed corners, run by hand and kept out of CI. A missed row is recorded in its log, and only
 # a run that gives no value fails the target.
 CROSSED := crossed/cocgain_crossed.toml
-CROSSED_BENCHES := startup psrr gain loop bandwidth
+CROSSED_BENCHES := startup powerdown wakeup psrr gain loop bandwidth
 JOBS ?= 4
 
 .PHONY: crossed

@@ -47,7 +47,7 @@ option reltol=1e-5 abstol=1e-13 vntol=1e-8
 op
 let t_rise = v(rise)
 let t_stop = t_rise+60u
-tran 10n $&t_stop 0 20n uic
+tran 10n $&t_stop 0 100n uic
 let t_rise = v(rise)[0]
 let t_quiet = v(quiet)[0]
 let tstop = time[length(time)-1]

@@ -98,8 +98,46 @@ Trim DAC
   at tt), for a step of about 0.55 mV and a range of about +-8.4 mV, some 30 times the offset
   sigma.
 - **Replica at the pair's current density.** The replica's lvt device is a third of one pair
-  side at the pair's L (W = 183, L = 5.5), so that the replica's drain sits at the pair's common
-  source over corners and its Vds takes the supply as the tail's does.
+  side at the pair's L (W = 250, L = 4 since the pair went to L = 4), so that the replica's drain
+  sits at the pair's common source over corners and its Vds takes the supply as the tail's does.
+
+Power-down
+----------
+
+- **The kick would fire against the pull-up (review finding E1).** Pulling pbias to vdd and
+  nbias to vss is the dead state that the start-up detector answers, so with the old inverter
+  start would stay high and XMS would sink its 6 to 8 uA from pbias against the pull-up for as
+  long as en stayed low. This was not simulated. The inverter after the detector is a NOR of
+  running and en_b instead (XM7 and XM7B in series, XM8 and XM8B in parallel). With en low, start is held at vss by XM8B, running is pulled to vss by XM5
+  with nothing against it, and no device of the branch is overdriven. The edge of en that
+  releases pbias fires the kick, so every wake-up starts the reference the way a power-up does.
+- **The output sinks on leakage.** With only pbias off, XM6 could still sink from out. The DAC's
+  XHOLD now holds outb at vss while en is low, so the output stage is off on both sides and vout
+  follows vin through the network. The drawn op-amp keeps its ports.
+- **Wake-up time.** The slowest wake-up is at ss_cold, 6.6 us on the schematic (op-amp and array
+  extracted) against 10 us. About 1.5 us of it is the kick slewing pbias by 1.2 V, because pbias
+  carries the 4 pF of decoupling and some 4 pF of gates and the kick is 5.7 uA there. The core
+  then regenerates for about 3 us, and the loop settles to 0.22 mV in the last 1.5 us. A
+  stronger kick would need a wider release device XM6, which loads pbias in turn, so the kick
+  stays as it is.
+- **Input current with en low.** The input pin draws 1 to 3.5 nA over the corners (schematic),
+  the same sign at vcm + 50 mV and vcm - 50 mV. It is leakage to the substrate, not a current
+  through the network into the output stage, which would change sign with vin - vcm.
+
+Trim DAC layout
+---------------
+
+- **Via enclosure on the small devices.** Single via1 cuts on the switch and inverter columns
+  had 0.055 um of metal on every side, and the kit wants 0.085 um on two opposite sides. The
+  script now draws metal 1 and metal 2 0.34 um long along one axis around each cut.
+- **Diffusion too far from a tap.** The diode units drawn as single 37.3 um fingers left their
+  middle more than 15 um from a tap (LU.2). Each unit is now two 18.67 um fingers in two rows
+  that share a tap row, which LVS merges to the schematic's width.
+- **Unit current 7% high after extraction.** With XTAIL drawn as four 10 um fingers, the
+  extracted mean step was 124.4 nA against 116.2 nA on the schematic at tt, because the kit's
+  width terms give a narrow finger more current per um. XTAIL is now two 20 um fingers, the
+  finger of the op-amp's own tail, and the step is 119.3 nA. The tail and its replica then
+  share one finger shape, so I_u / I_tail holds.
 
 Gain network
 ------------
@@ -140,6 +178,29 @@ Array layout
 
   0.62 Ohm is 0.013% of R_A, against a wiring budget of 9 Ohm. At the technology file's high
   values the sums are 0.93 and 10.4 Ohm. The top level carries 0.62 and 5.6 Ohm.
+
+Comparison network layout
+-------------------------
+
+The comparison network is one row of nineteen columns, D, eight R_B units, R_A, eight more R_B
+units, D, so that the centroids of R_A and R_B coincide. Its buses, computed from the drawn
+geometry as for the main array (cut counts from the GDS):
+
+=============================  ========  ========
+Part                           R_A path  R_B path
+=============================  ========  ========
+head and foot straps           0.534
+contact and via cuts           0.528
+vsum track (metal 2)                     1.327
+tap to XRB1                              0.598
+b1 to b16 links and hops                 11.826
+XRC to vout                              0.469
+Sum (Ohm)                      1.06      14.22
+=============================  ========  ========
+
+The vsum pin sits at the R_A column, so the vsum track lies in the R_B path, where it weighs
+sixteen times less. The Monte Carlo bench carries the two sums beside the comparison array, as
+the top level carries the main array's.
 
 Supply rejection
 ----------------
@@ -219,3 +280,38 @@ Testbenches
   twice with ``signoff sim`` outside CI: at reltol 1e-5 with a 1 us step, and at reltol 1e-6 with
   a 0.5 us step. Per-sample gains agreed within 1.6e-7 V/V for both networks (the review asks for
   0.002 V/V), and both runs gave sigmas of 0.01088 and 0.02484 V/V.
+- **Every trim reading fell back to gmin stepping (review finding R8).** Each ``op`` of the trim
+  bench started from zero, failed its direct solution on the cascoded reference and converged
+  by gmin stepping, 4373 times over the 256 runs of one sign-off. Attempts, each on one
+  schematic sample at ss_cold in a shared-library session:
+
+  1. Nodesets for the bias nodes alone, taken from a converged operating point: 11 operating
+     points still started gmin stepping 20 times.
+  2. Nodesets for every node: every change of code stepped, because the DAC's switch logic and
+     the trim pins were set to the previous code's levels.
+  3. Nodesets for every node outside the DAC's logic and the trim pins: only the held point at
+     -40 C and 1.62 V stepped, from nodesets taken at 27 C and 1.8 V.
+
+  Fix: the bench now starts the macro from zero by a 40 us transient at the trim point, writes
+  that running state with ``wrnodev``, and reloads the deck with it as nodesets for every node
+  outside the DAC's logic. Reloading keeps the sample (the native offset agreed within 1e-8 mV).
+  The held point is reached by one DC sweep of the supply nested in a sweep of temperature, each
+  point starting from the last, and the last point agrees with a plain operating point within
+  0.1 uV at vout. Each reading is checked to be the running state by the reference's resistor
+  voltage, as in the startup bench. No operating point steps any more (``stepped_ops``, held at
+  0 by the project's row ``trim_stepping``), and one trim run takes about 4.3 s of CPU instead
+  of 21 s on average.
+- **Distortion read-out.** The distortion bench takes the first ten harmonics by a DFT over four
+  whole periods on a uniform 1 us grid. The transient has no noise source, so each harmonic lies
+  on its own bin. On the ideal input source the same read-out gives -217 dB. At ff_hot the THD
+  read -81.518 dB at reltol 1e-5 with a 1 us step, and the same within 0.001 dB at reltol 1e-6,
+  and at 1e-7 with a 0.25 us step. A run of the same deck outside signoff, without its
+  ``.spiceinit`` (``ngbehavior=hsa``), read -81.0 dB, so the figure is taken only from runs with
+  that initialisation, as every bench here is.
+- **Device currents on extracted cells.** Extraction renumbers devices and splits them into
+  fingers, so the startup, powerdown and wakeup decks could no longer read the kick current of
+  XMS by name once the bias is drawn. ``benches/deck_currents.py`` runs such a deck as a command
+  bench and replaces each schematic device current with the sum of the extracted devices that
+  have its model and terminal nets. ngspice gives a MOSFET's ``id`` in its conducting direction,
+  so a finger drawn with drain and source swapped adds with the same sign (found by a test, in
+  which the first cut's sign change cancelled the two fingers).
