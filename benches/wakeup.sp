@@ -77,5 +77,10 @@ let kick_low_na = kick_low*1e9
 let kick_peak_ua = kick_peak*1e6
 let vfinal_v = vfinal
 print wake_us kick_low_na kick_peak_ua vfinal_v
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(en) v(vout)
 .endc
 .end

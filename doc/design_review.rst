@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan and the specification without simulating. A second review of
-the plan added two cases later, and a third measured the first landed design. Each finding
+the plan added two cases later, a third measured the first landed design, and a fourth measured
+the second landed design and read the plan's extension (power-down, the whole macro drawn, and
+the x4 and x9 macros). Each finding
 below gives the failing case, its severity, the fix now in the design and the test or run that
 covers it. "Covered by" names what the project runs, and says so where a finding waits for
 work not yet built.
@@ -193,3 +195,90 @@ double-injection loop deck. The findings and what now covers them:
        the datasheet gives the minimum sampling time from it.
      - ``acquisition`` stretch row of the project's own (no limit) at every corner, and
        ``tests/test_acquisition_bench.py``.
+
+Review of the second landed design and of the plan's extension
+--------------------------------------------------------------
+
+R6 to R8 come from measurements of the second landed design outside its own benches. E1 to E5
+come from a reading of the extended plan, with no simulation. E2, E4 and E5 concern parts that
+are not built yet (the x4 and x9 macros, parallel CI and the drawn top level), and stand in
+``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The 40-sample sigma ratio read 1.82 to 2.40 across views of the same design, with
+       instance order alone, which is the scatter that finding 8 predicted.
+     - medium
+     - The locked row stays at 40 samples. ``make sigma`` runs 300 fixed-seed samples of the
+       Monte Carlo bench and records both sigmas, their ratio and its 95% interval (a paired
+       bootstrap with a fixed seed).
+     - ``make sigma``, outside CI, with its figures in the verification notes, and
+       ``tests/test_sigma_ratio.py``.
+   * - R7
+     - The datasheet had no distortion figure, which a user of an ADC driver reads right after
+       gain.
+     - medium
+     - The distortion bench drives 50 mVpp at 1 kHz for 800 mVpp at the output into the ADC
+       load, and takes harmonics 2 to 10 by a DFT over four whole periods of a noiseless
+       transient. The read-out's floor on an ideal sine is -217 dB.
+     - ``distortion`` row of the project's own, at most -74 dB at every corner, and
+       ``tests/test_distortion_bench.py`` (amplifiers with known second and third harmonics,
+       and an output off its level, which gives no figure).
+   * - R8
+     - Every operating point of the trim bench fell back to gmin stepping, 4373 times in the
+       256 runs of one sign-off, which took most of the macro's 21 minutes.
+     - medium
+     - The trim bench starts the macro by a transient from zero, reloads the deck with that
+       running state as nodesets for every node outside the DAC's logic, and reaches each held
+       point by a nested DC sweep of supply and temperature. Every reading is checked to be the
+       running state. The bench prints ``stepped_ops``.
+     - ``trim_stepping`` row of the project's own, 0 at every sample, corner and point, and
+       ``tests/test_trim_bench.py``. The run times before and after are in the verification
+       notes.
+   * - E1
+     - Power-down pulls pbias to vdd and nbias to vss, which is the dead state that the start-up
+       detector answers, so its kick would sink 6 to 8 uA from pbias against the pull-up.
+     - high
+     - The detector's inverter is a NOR of running and en_b, so start stays at vss while en is
+       low and no device of the branch is overdriven. The edge that releases pbias fires the
+       kick.
+     - ``powerdown`` and ``wakeup`` benches at every corner, which print the kick current with
+       en low (``kick_na``, ``kick_low_na``), read on the extracted bias through
+       ``benches/deck_currents.py``; rows ``powerdown_current`` and ``wakeup``.
+   * - E2
+     - The x9 and x4 loops on the x16 op-amp read 47.9 deg and 23.3 deg at ff_hot by double
+       injection.
+     - high
+     - Each variant gets its own compensation, drawn and extracted.
+     - Not built yet: the x4 and x9 macros (``cocgain_x4``, ``cocgain_x9`` in
+       ``signoff/pending``).
+   * - E3
+     - With only pbias off, XM6 can still sink from out, so vout drifts towards vss and the
+       input pin draws microamps.
+     - high
+     - XHOLD in the trim DAC holds outb at vss while en is low. The op-amp keeps its ports.
+     - ``powerdown`` bench with vin at vcm + 50 mV and vcm - 50 mV: rows ``powerdown_follow``
+       (vout within 1 mV of the input pin) and ``powerdown_input`` (at most 10 nA).
+   * - E4
+     - Three macros, each with its trim row and Monte Carlo, would take about 45 minutes run one
+       after another.
+     - medium
+     - The configurations run side by side, each in its own build folder.
+     - Not built yet: comes with the x4 and x9 macros. The CI time of this tree is in the
+       verification notes.
+   * - E5
+     - A metal 4 stripe or a metal 3 or 4 strap drawn across a MIM shorts a rail to pbias or to
+       the compensation node.
+     - high
+     - The bias block keeps all of its own metal 3 and metal 4 inside the footprint of its
+       decoupling MIMs. The top level's keep-outs and the LEF's obstructions come with the drawn
+       top level.
+     - Not built yet: LVS of the whole macro (``macro_top`` in ``signoff/pending``).

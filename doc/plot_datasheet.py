@@ -16,6 +16,11 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_cold":
 PSRR_CODES = [0, 16, 31]
 STARTUP_RAMP_S = 1e-6
 STARTUP_TAIL_S = 60e-6  # the bench runs this long after the ramp
+WAKEUP_CASE = "low_s_1e-06_powerup_0.0"
+WAKEUP_TAIL_S = 60e-6  # the bench runs this long after en rises
+WAKEUP_SPAN_US = (-2.0, 14.0)
+DISTORTION_HARMONICS = 10
+DISTORTION_LIMIT_DB = -74
 GAIN_NOMINAL = 16.0
 GAIN_BAND = 0.01
 TRIM_CODES = list(range(32))
@@ -327,6 +332,75 @@ def plot_startup(spec, records, out):
     return save(chart, out, "startup")
 
 
+def plot_wakeup(spec, records, out):
+    values = read_values(spec)
+    runs = corner_runs(spec, "wakeup", lambda corner: f"{corner}_{WAKEUP_CASE}")
+    curves = {}
+    for corner, run in runs.items():
+        path = run / "wakeup.dat"
+        if not path.is_file():
+            raise DataError(f"{path}: missing")
+        names = ["time", "v(en)", "v(vout)"]
+        first = path.read_text().split("\n", 1)[0].split()
+        if first != names:
+            raise DataError(f"{path}: header {' '.join(first)}, expected {' '.join(names)}")
+        end = np.loadtxt(path, skiprows=1)[-1, 0]
+        data = read_wrdata(path, names, (0, end), start_within=1e-9)
+        rise = crossing(data["time"], data["v(en)"], 0.5 * data["v(en)"].max(), falling=False)
+        if rise is None or not math.isclose(end - rise, WAKEUP_TAIL_S, rel_tol=1e-3):
+            raise DataError(f"{path}: en does not rise {WAKEUP_TAIL_S * 1e6:g} us before the end")
+        where = f"{corner} {WAKEUP_CASE.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
+        settle = recorded(values, spec, "wakeup", where, "us")
+        curves[corner] = (legend_label(corner, run), (data["time"] - rise) * 1e6, data, settle)
+
+    chart, (enable, output) = new_chart(2)
+    for corner, (label, time_us, data, settle) in curves.items():
+        enable.plot(time_us, data["v(en)"], color=COLOURS[corner], label=label)
+        output.plot(time_us, data["v(vout)"], color=COLOURS[corner])
+        output.plot(settle, np.interp(settle, time_us, data["v(vout)"]), "v", color=COLOURS[corner])
+    output.plot([], [], "v", color="grey", label="within 0.22 mV")
+    enable.set_ylabel("en (V)")
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("Time from en rising (us)")
+    output.set_xlim(*WAKEUP_SPAN_US)
+    enable.set_title("Wake-up after 1 us with en low, vout settling near 0.9 V")
+    enable.legend(fontsize=7, loc="lower right")
+    output.legend(fontsize=7, loc="lower right")
+    for axes in (enable, output):
+        axes.grid(True, alpha=0.3)
+    return save(chart, out, "wakeup")
+
+
+def plot_distortion(spec, records, out):
+    values = read_values(spec)
+    levels = {}
+    for corner, run in corner_runs(spec, "distortion").items():
+        data = read_wrdata(run / "distortion.dat", ["harmonic", "level_dbc"], (1, DISTORTION_HARMONICS))
+        if not np.array_equal(data["harmonic"], np.arange(1, DISTORTION_HARMONICS + 1)):
+            raise DataError(f"{run / 'distortion.dat'}: harmonics are not 1 to {DISTORTION_HARMONICS}")
+        harmonics = data["level_dbc"][1:]
+        thd = 10 * math.log10(np.sum(10 ** (harmonics / 10)))
+        agree(f"{corner} distortion", thd, recorded(values, spec, "distortion", corner, "dB"), 1e-4)
+        levels[corner] = (legend_label(corner, run), harmonics, thd)
+
+    chart, (axes,) = new_chart()
+    numbers_ = np.arange(2, DISTORTION_HARMONICS + 1)
+    width = 0.8 / len(levels)
+    floor = -160
+    for offset, (corner, (label, harmonics, thd)) in enumerate(levels.items()):
+        axes.bar(numbers_ - 0.4 + (offset + 0.5) * width, harmonics - floor, width, bottom=floor,
+                 color=COLOURS[corner], label=f"{label}, THD {thd:.1f} dB")
+    axes.axhline(DISTORTION_LIMIT_DB, color="grey", linestyle="--", label=f"THD limit {DISTORTION_LIMIT_DB} dB")
+    axes.set_xticks(numbers_)
+    axes.set_ylim(floor, -60)
+    axes.set_xlabel("Harmonic")
+    axes.set_ylabel("Level (dBc)")
+    axes.set_title("Harmonics of an 800 mVpp output at 1 kHz into the ADC load")
+    axes.legend(fontsize=7, loc="upper right")
+    axes.grid(True, axis="y", alpha=0.3)
+    return save(chart, out, "distortion")
+
+
 def plot_montecarlo(spec, records, out):
     values = read_values(spec)
     path = spec / "values.csv"
@@ -467,6 +541,8 @@ PLOTS = {
     "psrr": plot_psrr,
     "noise": plot_noise,
     "startup": plot_startup,
+    "wakeup": plot_wakeup,
+    "distortion": plot_distortion,
     "montecarlo": plot_montecarlo,
     "offset_trim": plot_offset_trim,
     "offset_temperature": plot_offset_temperature,
