@@ -40,14 +40,27 @@ let tstop = time[length(time)-1]
 * It must pass half of that, scaled to absolute temperature, before settling counts.
 let vref = v(xdut.xcore.xbias.rtop)
 let vref_half = 0.5*48.9m*v(tempk)/300.15
-meas tran t_ref WHEN vref=vref_half CROSS=LAST
+let last = length(vref)-1
+
+* A reference still below the threshold at the end never started. Its settling is then the
+* whole run, which fails the row by value, so a dead bias can't read as instant settling.
+if vref[last] > vref_half[last]
+  meas tran t_ref WHEN vref=vref_half CROSS=LAST
+else
+  let t_ref = tstop
+end
 meas tran vdd_ref_v FIND v(vdd) AT=$&t_ref
 
 * Output within 5 mV of its final level
 let tavg = tstop-5u
 meas tran vfinal AVG v(vout) from=$&tavg to=$&tstop
 let dev = abs(v(vout)-vfinal)
-meas tran t_out WHEN dev=5m CROSS=LAST
+meas tran dev_max MAX dev
+if dev_max > 5m
+  meas tran t_out WHEN dev=5m CROSS=LAST
+else
+  let t_out = 0
+end
 
 let settle = t_out
 if t_ref > settle
@@ -64,7 +77,6 @@ end
 meas tran t_min WHEN v(vdd)=1.62 RISE=1
 let settle_from_min_us = (settle-t_min)*1e6
 
-let last = length(vref)-1
 let vref_mv = vref[last]*1e3
 let leg = @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 let kick = @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id]
