@@ -10,6 +10,7 @@ FIGURES = ("gain_vv", "gain_series16_vv")
 RESAMPLES = 4000
 SEED = 1
 CONFIDENCE = 0.95
+BLOCK = 40  # samples in the locked row
 
 
 class SampleError(Exception):
@@ -60,6 +61,16 @@ def ratio_interval(gains):
     return sigma_equal, sigma_series, sigma_series / sigma_equal, low, high
 
 
+def block_ratios(gains, size=BLOCK):
+    """The sigma ratio of each run of size consecutive samples, as the locked row would read it
+    with other seeds."""
+    count = len(gains) // size
+    if count < 1:
+        raise SampleError(f"{len(gains)} samples make no block of {size}")
+    blocks = gains[:count * size].reshape(count, size, 2)
+    return np.std(blocks[:, :, 1], axis=1, ddof=1) / np.std(blocks[:, :, 0], axis=1, ddof=1)
+
+
 def main():
     if len(sys.argv) != 2:
         print("usage: sigma_ratio.py RUN_FOLDER", file=sys.stderr)
@@ -70,6 +81,7 @@ def main():
         print(f"sigma_ratio: {error}", file=sys.stderr)
         return 1
     sigma_equal, sigma_series, ratio, low, high = ratio_interval(gains)
+    blocks = block_ratios(gains) if len(gains) >= BLOCK else np.array([])
     print(f"samples = {len(gains)}")
     print(f"gain_mean_vv = {gains[:, 0].mean():.6f}")
     print(f"gain_series16_mean_vv = {gains[:, 1].mean():.6f}")
@@ -78,6 +90,10 @@ def main():
     print(f"gain_sigma_ratio = {ratio:.4f}")
     print(f"gain_sigma_ratio_low = {low:.4f}")
     print(f"gain_sigma_ratio_high = {high:.4f}")
+    if len(blocks):
+        print(f"blocks_of_{BLOCK} = {len(blocks)}")
+        print(f"block_ratio_min = {blocks.min():.4f}")
+        print(f"block_ratio_max = {blocks.max():.4f}")
     return 0
 
 

@@ -46,7 +46,7 @@ CADC adc 0 4p
 """
 
 # The DAC's switch logic and the trim pins change with the code, so they get no nodeset
-NODESET_SKIP = re.compile(r"xdut\.xcore\.xdac\.|(t|trim)\d$")
+NODESET_SKIP = re.compile(r"xdut\.xcore\.xdac\..*|t\d|trim\d")
 
 
 def nodesets(text):
@@ -65,7 +65,7 @@ def nodesets(text):
             value = math.nan
         if not math.isfinite(value):
             raise SimulationError(f"node {node} is {match.group(2)}")
-        if not NODESET_SKIP.search(node):
+        if not NODESET_SKIP.fullmatch(node):
             lines.append(f".nodeset v({node})={value:.9g}")
     if not lines:
         raise SimulationError("no node voltage to start from")

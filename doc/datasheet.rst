@@ -6,7 +6,7 @@ microcontroller's analog input pin and the sampling capacitor of the on-chip SAR
 a small signal around a 0.7 V reference up to the ADC's range. Its gain of -16 V/V is held to
 1% from the input pin without a gain trim, because it is set by an equal-area ratio of
 res_high_po units and a loop gain near 77 dB. A 5-bit code, found once in production test,
-removes the input offset.
+removes the input offset. The enable pin en switches the macro off between conversions.
 
 The network includes a short segment that makes up for the 100 Ohm of pad and package in front
 of the macro, so the gain is -16 V/V from the pin, not from the macro's vin. A source with a
@@ -22,6 +22,7 @@ vin              input      signal input, from the pin through the pad and packa
 vcm              input      0.7 V reference, from a source of up to 1 kOhm
 vout             output     to the ADC's 4 pF sampling capacitor through 500 Ohm
 trim4 .. trim0   input      static offset code, CMOS levels on vdd, trim4 the MSB
+en               input      enable, active high, CMOS level on vdd; low switches the macro off
 vdd              supply     1.62 V to 1.98 V
 vss              supply     ground
 ===============  =========  ==============================================================
@@ -38,59 +39,73 @@ Source resistance at vin   100 Ohm              pad and package; see the gain cu
 vcm                        0.7 V, up to 1 kOhm
 Load                       500 Ohm and 4 pF     the ADC's sampling switch and capacitor
 Trim code                  0 to 31              16 untrimmed, held static after trim
+en                         0 or vdd             static; see Power-down for its edges
 =========================  ===================  ==========================================
 
 Performance
 -----------
 
-The transistor figures come from one ``make signoff`` run on this tree (``signoff run
-signoff/cocgain.toml``, SIGNOFF PASS). In every such run the op-amp core and the resistor array
-are simulated from their extracted layouts, and the bias reference, the trim DAC and the wiring
-between blocks are schematics with estimated wire loads. The view column says "extracted" for
-that mix. signoff's own table labels these rows "on the schematic", because two of the four
-blocks are not drawn. Minimum and maximum are over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ff_hot (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C). Typical is tt. The plots are
-drawn by ``doc/plot_datasheet.py`` (``make datasheet``) from the same run's outputs and from
-``make records``, and each says whether it shows the model.
+The transistor figures come from one ``make signoff`` run on this tree, which runs ``signoff
+run`` on each configuration in signoff/ and ends SIGNOFF PASS for each. In that run every block
+of the macro (the op-amp, the resistor array, the bias reference and the trim DAC) and the
+comparison network are simulated from their extracted layouts, with the arrays' bus
+resistance from the drawn geometry, so the view column says "extracted". The wiring between
+the blocks is an estimated load until the top level is drawn. Minimum and maximum are over the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and sf_cold (sf,
+1.62 V, -40 C). Typical is tt. The plots are drawn by ``doc/plot_datasheet.py`` (``make
+datasheet``) from the same run's outputs and from ``make records``, and each says whether it
+shows the model.
 
 =====================================  ==============  ========  ========  ========  =========
 Figure                                 Limit           Min       Typ       Max       View
 =====================================  ==============  ========  ========  ========  =========
-Gain at 1 kHz, 1.62 V (V/V)            15.84 to 16.16  15.952    16.020    16.050    extracted
-Gain from power-up (V/V)               15.84 to 16.16  15.952    16.021    16.050    extracted
-Gain, 40 mismatch samples, tt (V/V)    15.84 to 16.16  15.989              16.042    extracted
-Gain sigma, equal-area network (V/V)   none                      0.0116              extracted
-Gain sigma, 16-series network (V/V)    none                      0.0257              schematic
-Sigma ratio, series / equal-area       at least 1.6              2.22                mixed
-Offset sigma before trim (mV)          none                      0.214               extracted
-Offset after trim (mV)                 at most 2                           0.359     extracted
-Supply rejection, 10 kHz (dB)          at least 40     51.3      64.4      64.4      extracted
-Supply rejection, 1 MHz (dB)           stretch, 20     15.9      18.8      18.8      extracted
-Supply current (uA)                    at most 400               106.6               extracted
-Closed-loop bandwidth (kHz)            at least 500    899       1257      1765      extracted
-Loop phase margin (deg)                at least 55     64.2      69.7      74.0      extracted
-Start-up settling, 1 us ramp (us)      at most 20      2.96      4.10      5.13      extracted
-Input noise, 10 kHz (nV/rtHz)          stretch, 30     20.8      25.0      25.4      extracted
-ADC acquisition to 0.22 mV (ns)        none            866       996       1064      extracted
+Gain at 1 kHz, 1.62 V (V/V)            15.84 to 16.16  15.951    16.020    16.049    extracted
+Gain from power-up (V/V)               15.84 to 16.16  15.951    16.020    16.049    extracted
+Gain, 40 mismatch samples, tt (V/V)    15.84 to 16.16  16.003              16.045    extracted
+Gain sigma, equal-area network (V/V)   none                      0.0112              extracted
+Gain sigma, 16-series network (V/V)    none                      0.0251              extracted
+Sigma ratio, series / equal-area       at least 1.6              2.24                extracted
+Offset sigma before trim (mV)          none                      0.237               extracted
+Offset after trim (mV)                 at most 2                           0.336     extracted
+Supply rejection, 10 kHz (dB)          at least 40     49.8      64.3      64.3      extracted
+Supply rejection, 1 MHz (dB)           stretch, 20     15.7      18.1      18.2      extracted
+Supply current (uA)                    at most 400               104.6               extracted
+Supply current, en low (nA)            at most 1000    0.14      0.17      0.45      extracted
+Input pin current, en low (nA)         at most 10      2.1       2.7       3.5       extracted
+Wake-up to 0.22 mV (us)                at most 10      4.28      5.51      6.76      extracted
+Closed-loop bandwidth (kHz)            at least 500    874       1229      1730      extracted
+Loop phase margin (deg)                at least 55     64.3      69.7      74.0      extracted
+Distortion, 800 mVpp at 1 kHz (dB)     at most -74     -96.1     -92.9     -81.8     extracted
+Start-up settling, 1 us ramp (us)      at most 20      3.11      4.27      5.30      extracted
+Input noise, 10 kHz (nV/rtHz)          stretch, 30     20.9      25.2      25.5      extracted
+ADC acquisition to 0.22 mV (ns)        none            886       1019      1083      extracted
 Op-amp open-loop gain (dB)             at least 74     75.7      77.5      77.5      extracted
 Array ratio R_B / R_A                  16.31 to 16.46            16.402              extracted
-Model gain against transistors (%)     at most 0.2     0.008     0.008     0.011     model
+Model gain against transistors (%)     at most 0.2     0.007     0.008     0.011     model
 =====================================  ==============  ========  ========  ========  =========
 
 Notes on the table:
 
 - The offset after trim is the worst of 16 mismatch samples at each corner, with the code found
   at 27 C and 1.8 V and then held at -40 C and 85 C and at 1.62 V and 1.98 V. The worst case is
-  sf_cold at -40 C and 1.62 V.
+  ss_cold at 85 C and 1.98 V.
 - Supply rejection is output-referred, 100 mV of ripple, the worst of codes 0, 16 and 31. The
   1 MHz stretch figure is missed at every corner.
+- Distortion is the sum of harmonics 2 to 10 against the fundamental, with the output swinging
+  800 mVpp around 0.7 V into the ADC load. The second harmonic dominates at ff_hot
+  (-82.7 dBc).
 - On the 1 ms supply ramp the output settles before vdd reaches 1.62 V at every corner.
 - The noise is estimated from ``.noise`` at the input pin.
 - The op-amp's open-loop gain is from its own configuration (``signoff run
   signoff/cocgain_opamp.toml``), and the array ratio from ``signoff run
-  signoff/cocgain_rnet.toml``. The model bench fits 75.7 to 77.5 dB too.
+  signoff/cocgain_rnet.toml``. The model bench fits 75.6 to 77.4 dB too.
 - The model row compares the Verilog-A model with the transistors in the gain bench's fixture
   at each corner's own supply (see Model).
+- The sigma figures are from the 40 samples of the sign-off. Over 300 fixed-seed samples
+  (``make sigma``, outside CI) the sigmas are 0.0110 and 0.0226 V/V and their ratio is 2.05,
+  with a 95% interval of 1.83 to 2.29.
+- signoff's table describes the 16-series network's sigma row as "schematic", in the wording of
+  the locked limits. The network is drawn, and the run simulates its extracted layout.
 
 .. image:: cocgain_closed_loop.png
 
@@ -100,9 +115,32 @@ Notes on the table:
 
 .. image:: cocgain_noise.png
 
+.. image:: cocgain_distortion.png
+
 .. image:: cocgain_startup.png
 
 .. image:: cocgain_gain_histogram.png
+
+Power-down
+----------
+
+With en low, the bias reference holds pbias at vdd and its core's gate at vss, so the op-amp's
+tail, its second stage and the DAC's replica carry no current, and the DAC holds the output
+device's gate at vss. The output stage is then off on both sides, and vout follows vin through
+the network (about 83 kOhm): within 0.031 mV of the input pin with vin at vcm + 50 mV and
+vcm - 50 mV at every corner. The input pin draws 2.1 nA to 3.5 nA, and the supply 0.14 nA to
+0.45 nA (ff_hot). The ADC must not sample while en is low, because vout then shows vin, not the
+amplified signal.
+
+When en rises, the reference's start-up branch kicks it on, the same way as at power-up. While
+en is low the kick is held off, and its device carries at most 4.5 pA (ff_hot), which is
+leakage. vout swings to about 1.5 V for a few tenths of a microsecond while the output stage
+comes up before the loop, and then settles within 0.22 mV (half an LSB at 12 bits over 1.8 V)
+in 4.3 us to 6.8 us, the slowest at ss_cold. The figure holds after en was low for 1 us and for
+1 ms, and after a power-up with en low. The ADC should therefore wait 10 us after en rises
+before its first sample. en may stay high through a supply ramp, or rise after it.
+
+.. image:: cocgain_wakeup.png
 
 Gain against source resistance
 ------------------------------
@@ -132,13 +170,15 @@ The code is found in production test by ``trim/cocgain_trim.py``:
 A clean run takes 15 readings. Every one of the 256 trim runs of the sign-off (16 samples at
 each corner, at each of four temperature and supply points) took 15. A missing, non-finite,
 out-of-rail or inconsistent reading stops the procedure with an error rather than writing a
-code. One code step moves the input offset by 0.37 mV at ss_cold to 0.56 mV at ff_hot (0.46 mV
-at tt), and the range runs from about +7 mV at code 0 to -7 mV at code 31 at tt. The residual
-after trim is at most 0.359 mV over the corners, temperature and supply. The offset sigma before
-trim is 0.214 mV.
+code. One code step moves the input offset by 0.38 mV at ss_cold to 0.57 mV at ff_hot (0.48 mV
+at tt), and the range runs from about +7.4 mV at code 0 to -7.3 mV at code 31 at tt. The
+residual after trim is at most 0.336 mV over the corners, temperature and supply. The offset
+sigma before trim is 0.237 mV. The DAC is monotonic: its smallest code step is 0.81 of its mean
+step over 16 mismatch samples at tt, on its own configuration (``signoff run
+signoff/cocgain_trimdac.toml``, at least 0.5).
 
 The plot below compares the transistors' offset at every code at tt with the model's. The model
-tracks them within 0.019 mV. The second plot is the model's offset at every code from -40 C to
+tracks them within 0.019 mV at tt and 0.029 mV at every corner. The second plot is the model's offset at every code from -40 C to
 85 C, a record too long for CI, which shows how the code's correction grows with temperature
 (about 0.21%/K).
 
@@ -152,30 +192,38 @@ ADC sampling time
 The acquisition bench reproduces the ADC's input. The sampling capacitor is reset to 0 V and
 then connected to vout through 500 Ohm, with vout near 1.1 V, so the amplifier must resupply
 about 4.4 pC. The sample comes within 0.22 mV (half an LSB at 12 bits over 1.8 V) of its final
-value after 866 ns to 1064 ns over the corners, 996 ns at tt. The first part of the settling is
-slew and overshoot, so the error at 250 ns is still 69 to 110 mV.
+value after 886 ns to 1083 ns over the corners, 1019 ns at tt. The first part of the settling is
+slew and overshoot, so the error at 250 ns is still 71 to 111 mV.
 
-We therefore specify a minimum sampling time of 1.1 us for a 12-bit conversion. This is a
+We therefore specify a minimum sampling time of 1.1 us for a 12-bit conversion, which leaves
+17 ns at ff_hot, the slowest corner for this figure. This is a
 figure of the project's own, with no limit in the specification.
 
 Area
 ----
 
-===============  ==========  ===========================================================
-Block            Area (um2)  Source
-===============  ==========  ===========================================================
-cocgain_opamp    19956       drawn, ``cocgain_opamp.area_um2``
-cocgain_rnet     8452        drawn, ``cocgain_rnet.area_um2``
-cocgain_bias     6400        estimate: 1.8 times its device and MIM area
-cocgain_trimdac  7800        estimate: 1.8 times its device area
-Total            42600       before top-level wiring, which is not drawn
-===============  ==========  ===========================================================
+=====================  ==========  =============  ==========================================
+Block                  Area (um2)  Outline (um)   Source
+=====================  ==========  =============  ==========================================
+cocgain_opamp          19956       189 x 104      drawn, ``cocgain_opamp.area_um2``
+cocgain_trimdac        12056       174.7 x 69.0   drawn, ``cocgain_trimdac.area_um2``
+cocgain_rnet           8452        45.2 x 187.0   drawn, ``cocgain_rnet.area_um2``
+cocgain_bias           6343        110.3 x 57.5   drawn, ``cocgain_bias.area_um2``
+Total                  46807                      before top-level wiring, which is not drawn
+=====================  ==========  =============  ==========================================
 
-The factor 1.8 is the drawn op-amp's area over the sum of its own device and capacitor areas.
+The comparison network ``cocgain_rnet_series16`` (7859 um2) is drawn for the Monte Carlo bench
+only and is not part of the macro. The bias block's decoupling capacitors sit over its devices,
+and all of its metal 3 and metal 4 lies inside their footprint, so that the top level can run
+its metal 3 and metal 4 everywhere else.
 
 .. image:: cocgain_opamp_layout.png
 
 .. image:: cocgain_rnet_layout.png
+
+.. image:: cocgain_bias_layout.png
+
+.. image:: cocgain_trimdac_layout.png
 
 Model
 -----
@@ -185,9 +233,10 @@ compiled by OpenVAF (``make model`` writes ``build/model/cocgain.osdi``). It con
 R_B with their wiring, an op-amp with gain a0 and one pole, an output resistance, the offset as
 vos0 plus one weight for each trim bit with linear temperature terms, supply rejection as an
 input-referred coefficient and a path to the output with a zero and a double pole, and the
-quiescent supply current. Load it in ngspice with ``pre_osdi build/model/cocgain.osdi`` and an
-instance ``NDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 vdd vss cocgain_model`` with a
-``.model cocgain_model cocgain`` card.
+quiescent supply current. With en low it opens its output and draws no current, so vout
+follows vin through the network, as the transistors do. Load it in ngspice with ``pre_osdi
+build/model/cocgain.osdi`` and an instance ``NDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en
+vdd vss cocgain_model`` with a ``.model cocgain_model cocgain`` card.
 
 The model bench (``benches/model.py``) fits every parameter from transistor runs at the same
 corner and writes them to ``parameters.json`` in its run folder. The fits of the sign-off run:
@@ -195,35 +244,33 @@ corner and writes them to ``parameters.json`` in its run folder. The fits of the
 ==========================  ========  ========  ========  ========
 Parameter                   tt        ss_cold   ff_hot    sf_cold
 ==========================  ========  ========  ========  ========
-R_B / R_A, wiring included  16.388    16.390    16.386    16.387
-a0 (dB)                     77.5      77.1      75.7      77.3
-Pole fp (Hz)                1827      1501      2944      1971
-a0 fp (MHz)                 13.7      10.8      17.9      14.4
-Output resistance (Ohm)     1934      1949      2144      1655
-Bit 0 weight (mV)           -0.465    -0.366    -0.558    -0.392
-Offset at code 0 (mV)       7.24      5.64      8.78      6.07
-Supply current (uA)         106.6     75.7      146.4     103.9
-Model gain error (%)        0.008     0.008     0.011     0.008
+R_B / R_A, wiring included  16.388    16.390    16.386    16.386
+a0 (dB)                     77.4      76.9      75.6      77.1
+Pole fp (Hz)                1816      1493      2915      1961
+a0 fp (MHz)                 13.5      10.5      17.6      14.1
+Output resistance (Ohm)     1997      2018      2191      1704
+Bit 0 weight (mV)           -0.476    -0.379    -0.567    -0.400
+Offset at code 0 (mV)       7.41      5.83      8.92      6.19
+Supply current (uA)         104.6     74.0      143.9     101.9
+Model gain error (%)        0.008     0.008     0.011     0.007
 ==========================  ========  ========  ========  ========
 
 The model's closed-loop supply rejection at code 16 lies within 0.3 dB of the transistors at
-10 kHz and within 1.3 dB at 1 MHz at every corner, in the model bench's zero-input fixture. It
+10 kHz and within 1.4 dB at 1 MHz at every corner, in the model bench's zero-input fixture. It
 is a small-signal model about its fitted supply and temperature. It has no slew limit, no
-second pole and no output swing limit, so it does not reproduce the acquisition transient or
-start-up. The model's supply rejection against frequency at tt (``make records``) follows.
+second pole and no output swing limit, so it does not reproduce the acquisition transient,
+start-up or wake-up. The model's supply rejection against frequency at tt (``make records``) follows.
 
 .. image:: cocgain_psrr_model.png
 
 Not covered
 -----------
 
-- The bias reference and the trim DAC are not drawn. Their figures are from schematics with
-  estimated wire loads, and their areas above are estimates.
 - The top level is not drawn, so the wires between blocks are estimates, and the macro has no
-  abstract view for placement yet.
-- The 1 MHz supply rejection stretch row is missed: 15.9 dB at sf_cold and 18.3 to 18.8 dB at
+  GDS, LEF or Verilog view of its own yet.
+- The 1 MHz supply rejection stretch row is missed: 15.7 dB at sf_cold and 17.6 to 18.2 dB at
   the other corners, against 20 dB, after three recorded attempts.
-- cocgain has no logic. The trim code is a static pin, and the inverters that drive the DAC's
-  switches are transistors inside the DAC block, so there is no logic bench, no OpenROAD flow
-  and no logic fault.
+- cocgain has no logic. The trim code and en are static pins, and the inverters that drive the
+  DAC's switches and the power-down devices are transistors inside the blocks, so there is no
+  logic bench, no OpenROAD flow and no logic fault.
 - The gains of 4 and 9 from the same unit cell are not built.

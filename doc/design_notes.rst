@@ -114,15 +114,44 @@ Power-down
 - **The output sinks on leakage.** With only pbias off, XM6 could still sink from out. The DAC's
   XHOLD now holds outb at vss while en is low, so the output stage is off on both sides and vout
   follows vin through the network. The drawn op-amp keeps its ports.
-- **Wake-up time.** The slowest wake-up is at ss_cold, 6.6 us on the schematic (op-amp and array
-  extracted) against 10 us. About 1.5 us of it is the kick slewing pbias by 1.2 V, because pbias
-  carries the 4 pF of decoupling and some 4 pF of gates and the kick is 5.7 uA there. The core
-  then regenerates for about 3 us, and the loop settles to 0.22 mV in the last 1.5 us. A
-  stronger kick would need a wider release device XM6, which loads pbias in turn, so the kick
-  stays as it is.
-- **Input current with en low.** The input pin draws 1 to 3.5 nA over the corners (schematic),
-  the same sign at vcm + 50 mV and vcm - 50 mV. It is leakage to the substrate, not a current
-  through the network into the output stage, which would change sign with vin - vcm.
+- **Wake-up time.** The slowest wake-up is at ss_cold, 6.76 us with every block extracted
+  against 10 us (6.6 us with the bias and the DAC as schematics). About 1.5 us of it is the kick
+  slewing pbias by 1.2 V, because pbias carries the 4 pF of decoupling and some 4 pF of gates
+  and the kick is 5.7 uA there. The core then regenerates for about 3 us, and the loop settles
+  to 0.22 mV in the last 1.5 us. A stronger kick would need a wider release device XM6, which
+  loads pbias in turn, so the kick stays as it is.
+- **Input current with en low.** The input pin draws 2.1 to 3.5 nA over the corners, the same
+  sign at vcm + 50 mV and vcm - 50 mV. It is leakage to the substrate, not a current through the
+  network into the output stage, which would change sign with vin - vcm.
+- **pbias mirrors of one finger shape.** The bias block was first drawn with 8 um fingers in its
+  pbias group, and its unit current read 8 to 10% below the schematic, while the op-amp and the
+  DAC draw their pbias devices with 20 um fingers. The kit's model gives a narrow finger more
+  current per um (five 8 um fingers carry about 13% more than one 40 um device at the same
+  gate voltage, two 20 um fingers about 3.5% more), so the op-amp's tail would have carried
+  about 9% less than designed. XM3, XM4 and XM6 are now drawn with 20 um fingers too, and the
+  bias bench's replica unit with two. The extracted unit current reads 3.47 to 6.69 uA, within
+  0.2% of the schematic with a single 40 um replica. The schematic still writes XM3 and XM4 as
+  single devices, so a schematic run of the same bench reads 2 to 2.6% higher than the
+  extracted one.
+
+Bias reference layout
+---------------------
+
+- **Model bin of a narrow finger.** With 4 um fingers in the pbias group the unit current read
+  27% low, because 4 um falls in the kit's 3 to 5 um model bin while the schematic's W = 40
+  devices are in the W >= 7 um bin. The group went to 8 um fingers and then to the op-amp's
+  20 um (see Power-down above).
+- **Tap contacts of unequal cells.** Magic refused the partly overlapping tap contacts where the
+  resistor's ring met the K = 4 row's, and where XM10 met XMC2. Rings of unequal cells are kept
+  0.4 to 0.6 um apart and joined by drawn metal 1 or li bridges. Ring vias on abutting cells
+  broke mcon.2 and met1.2 at the shared corners, so abutting cells have none, and drawn metal 1
+  bars and li straps join their rings.
+- **MIM landing.** capm.11 wants unrelated metal 3 1.34 um from the capacitor, so the pbias
+  landing sits in a 3.2 um gap between the two plates. The two plates' footprint,
+  (38.98, 13.4) to (109.9, 45.8) um in the cell, holds every metal 3 and metal 4 shape of the
+  block.
+- **Guard ring.** The kit has no generator for a bare ring, so the p-tap ring round the start-up
+  and power-down group is drawn in the script, and each device inside keeps its own ring.
 
 Trim DAC layout
 ---------------
@@ -299,8 +328,9 @@ Testbenches
   point starting from the last, and the last point agrees with a plain operating point within
   0.1 uV at vout. Each reading is checked to be the running state by the reference's resistor
   voltage, as in the startup bench. No operating point steps any more (``stepped_ops``, held at
-  0 by the project's row ``trim_stepping``), and one trim run takes about 4.3 s of CPU instead
-  of 21 s on average.
+  0 by the project's row ``trim_stepping``). In a whole sign-off with every core busy, the 256
+  trim runs took 3817 s instead of 5599 s, with the bias and the DAC now extracted (the run
+  times are in the verification notes).
 - **Distortion read-out.** The distortion bench takes the first ten harmonics by a DFT over four
   whole periods on a uniform 1 us grid. The transient has no noise source, so each harmonic lies
   on its own bin. On the ideal input source the same read-out gives -217 dB. At ff_hot the THD

@@ -16,7 +16,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_cold":
 PSRR_CODES = [0, 16, 31]
 STARTUP_RAMP_S = 1e-6
 STARTUP_TAIL_S = 60e-6  # the bench runs this long after the ramp
-WAKEUP_CASE = "low_s_1e-06_powerup_0.0"
+WAKEUP_CASE = "low_s_1e-06_powerup_0"
 WAKEUP_TAIL_S = 60e-6  # the bench runs this long after en rises
 WAKEUP_SPAN_US = (-2.0, 14.0)
 DISTORTION_HARMONICS = 10
@@ -135,15 +135,23 @@ def log_figure(path, name):
 
 
 def conditions(run):
-    """Supply and temperature from the title line that signoff gives the deck, '* run at ss, 1.62 V, -40 C, ...'."""
+    """Supply and temperature, from the title line that signoff gives a deck ('* run at ss, 1.62 V,
+    -40 C, ...') or, for a command bench, from the .temp and vdd lines of its header."""
     path = run / "run.sp"
     if not path.is_file():
         raise DataError(f"{path}: missing")
     lines = path.read_text().splitlines()
     match = re.match(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C\b", lines[0] if lines else "")
-    if not match:
-        raise DataError(f"{path}: title line does not give process, supply and temperature")
-    return f"{match.group(2)} V, {match.group(3)} °C"
+    if match:
+        return f"{match.group(2)} V, {match.group(3)} °C"
+    header = run / "header.spice"
+    text = header.read_text() if header.is_file() else ""
+    temp = re.findall(r"^\.temp ([-\d.]+)$", text, re.M)
+    vdd = re.findall(r"^\.param vdd=([\d.]+)$", text, re.M)
+    if len(temp) != 1 or len(vdd) != 1:
+        raise DataError(f"{path}: title line does not give process, supply and temperature, and "
+                        f"{header} gives no single .temp and vdd")
+    return f"{float(vdd[0]):g} V, {float(temp[0]):g} °C"
 
 
 def agree(what, drawn, expected, tolerance):
@@ -189,6 +197,27 @@ def corner_runs(spec, bench, folder=lambda corner: corner):
 
 def legend_label(corner, run):
     return f"{corner}, {conditions(run)}"
+
+
+def drive_and_output(traces, drive_label, marker_label, time_label, title, span):
+    """Two panels over one time axis: the drive above, vout below with a marker where it settles.
+    traces maps each corner to (legend label, time in us, drive, vout, settling time in us)."""
+    chart, (drive, output) = new_chart(2)
+    for corner, (label, time_us, driven, vout, settled) in traces.items():
+        drive.plot(time_us, driven, color=COLOURS[corner], label=label)
+        output.plot(time_us, vout, color=COLOURS[corner])
+        output.plot(settled, np.interp(settled, time_us, vout), "v", color=COLOURS[corner])
+    output.plot([], [], "v", color="grey", label=marker_label)
+    drive.set_ylabel(drive_label)
+    output.set_ylabel("vout (V)")
+    output.set_xlabel(time_label)
+    output.set_xlim(*span)
+    drive.set_title(title)
+    drive.legend(fontsize=7, loc="lower right")
+    output.legend(fontsize=7, loc="lower right")
+    for axes in (drive, output):
+        axes.grid(True, alpha=0.3)
+    return chart
 
 
 # PLOTS FROM THE SIGN-OFF RUN
@@ -311,24 +340,12 @@ def plot_startup(spec, records, out):
         settle = recorded(values, spec, "startup", f"{corner} ramp_s={STARTUP_RAMP_S:g}", "us")
         curves[corner] = (legend_label(corner, run), data, settle)
 
-    chart, (supply, output) = new_chart(2)
     last = STARTUP_RAMP_S * 1e6 + max(settle for label, data, settle in curves.values())
-    for corner, (label, data, settle) in curves.items():
-        time_us = data["time"] * 1e6
-        supply.plot(time_us, data["v(vdd)"], color=COLOURS[corner], label=label)
-        output.plot(time_us, data["v(vout)"], color=COLOURS[corner])
-        settled = STARTUP_RAMP_S * 1e6 + settle
-        output.plot(settled, np.interp(settled, time_us, data["v(vout)"]), "v", color=COLOURS[corner])
-    output.plot([], [], "v", color="grey", label="settled within 5 mV")
-    supply.set_ylabel("vdd (V)")
-    output.set_ylabel("vout (V)")
-    output.set_xlabel("Time (us)")
-    output.set_xlim(0, min(max(10, 2 * last), (STARTUP_RAMP_S + STARTUP_TAIL_S) * 1e6))
-    supply.set_title(f"Start-up, {STARTUP_RAMP_S * 1e6:g} us supply ramp")
-    supply.legend(fontsize=7, loc="lower right")
-    output.legend(fontsize=7, loc="lower right")
-    for axes in (supply, output):
-        axes.grid(True, alpha=0.3)
+    traces = {corner: (label, data["time"] * 1e6, data["v(vdd)"], data["v(vout)"], STARTUP_RAMP_S * 1e6 + settle)
+              for corner, (label, data, settle) in curves.items()}
+    chart = drive_and_output(traces, "vdd (V)", "settled within 5 mV", "Time (us)",
+                             f"Start-up, {STARTUP_RAMP_S * 1e6:g} us supply ramp",
+                             (0, min(max(10, 2 * last), (STARTUP_RAMP_S + STARTUP_TAIL_S) * 1e6)))
     return save(chart, out, "startup")
 
 
@@ -346,28 +363,24 @@ def plot_wakeup(spec, records, out):
             raise DataError(f"{path}: header {' '.join(first)}, expected {' '.join(names)}")
         end = np.loadtxt(path, skiprows=1)[-1, 0]
         data = read_wrdata(path, names, (0, end), start_within=1e-9)
-        rise = crossing(data["time"], data["v(en)"], 0.5 * data["v(en)"].max(), falling=False)
+        # en also rises with the supply ramp, so the wake-up edge is the last rising crossing
+        level = 0.5 * data["v(en)"].max()
+        above = data["v(en)"] > level
+        edges = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+        rise = None
+        if len(edges):
+            last = edges[-1]
+            rise = crossing(data["time"][last - 1:last + 1], data["v(en)"][last - 1:last + 1], level, falling=False)
         if rise is None or not math.isclose(end - rise, WAKEUP_TAIL_S, rel_tol=1e-3):
             raise DataError(f"{path}: en does not rise {WAKEUP_TAIL_S * 1e6:g} us before the end")
         where = f"{corner} {WAKEUP_CASE.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
         settle = recorded(values, spec, "wakeup", where, "us")
         curves[corner] = (legend_label(corner, run), (data["time"] - rise) * 1e6, data, settle)
 
-    chart, (enable, output) = new_chart(2)
-    for corner, (label, time_us, data, settle) in curves.items():
-        enable.plot(time_us, data["v(en)"], color=COLOURS[corner], label=label)
-        output.plot(time_us, data["v(vout)"], color=COLOURS[corner])
-        output.plot(settle, np.interp(settle, time_us, data["v(vout)"]), "v", color=COLOURS[corner])
-    output.plot([], [], "v", color="grey", label="within 0.22 mV")
-    enable.set_ylabel("en (V)")
-    output.set_ylabel("vout (V)")
-    output.set_xlabel("Time from en rising (us)")
-    output.set_xlim(*WAKEUP_SPAN_US)
-    enable.set_title("Wake-up after 1 us with en low, vout settling near 0.9 V")
-    enable.legend(fontsize=7, loc="lower right")
-    output.legend(fontsize=7, loc="lower right")
-    for axes in (enable, output):
-        axes.grid(True, alpha=0.3)
+    traces = {corner: (label, time_us, data["v(en)"], data["v(vout)"], settle)
+              for corner, (label, time_us, data, settle) in curves.items()}
+    chart = drive_and_output(traces, "en (V)", "within 0.22 mV", "Time from en rising (us)",
+                             "Wake-up after 1 us with en low, vout settling near 0.9 V", WAKEUP_SPAN_US)
     return save(chart, out, "wakeup")
 
 

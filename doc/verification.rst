@@ -2,27 +2,38 @@ Verification
 ============
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest, prints ``signoff/pending`` and
-calls ``make test``: the unit tests, then ``make signoff``. That target builds both layouts
-from their Magic scripts (``make layout``) and the Verilog-A model with OpenVAF (``make
-model``), and runs ``signoff run`` on every configuration in ``signoff/``. The op-amp core and the gain network are simulated from their extracted layouts
-(capacitance only, with the array's bus resistance added in the top level). The bias
-reference, the trim DAC and the top-level wiring are schematics with estimated wire loads.
+calls ``make test``: the unit tests, then ``make signoff``. That target builds every layout from
+its Magic script (``make layout``) and the Verilog-A model with OpenVAF (``make model``), and
+runs ``signoff run`` on every configuration in ``signoff/``, the macro's last. Every block of
+the macro (op-amp, array, bias reference and trim DAC) and the comparison network are
+simulated from their extracted layouts (capacitance only, with the arrays' bus resistance added
+beside them). The wiring between blocks is an estimated load until the top level is drawn.
 
-cocgain has no logic. The trim code is a static pin, and the inverters that drive the DAC's
-switches are transistors inside the DAC block, so no OpenROAD flow, logic bench or logic fault
-applies.
+cocgain has no logic. The trim code and en are static pins, and the inverters that drive the
+DAC's switches and the power-down devices are transistors inside the blocks, so no OpenROAD
+flow, logic bench or logic fault applies.
 
 What the sign-off run covers
 ----------------------------
 
 - ``signoff/cocgain.toml`` (kind models): every locked row at tt, ss_cold, ff_hot and
   sf_cold, with the 40-sample Monte Carlo at tt and 16 trim samples at each corner over -40 C
-  and 85 C and 1.62 V and 1.98 V, and the goal ``gain_sigma_ratio`` (at least 1.6). Two rows
-  of the project's own: ``model_a0``, a floor of 70 dB on the open-loop gain that the model
-  bench fits, and ``acquisition``, a stretch row with no limit that prints the ADC sampling
-  time. Four planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout,
-  must fail ``function_tt``), ``open_startup`` (the start-up device's drain open, must fail
-  ``startup``), and one patch in two entries, ``opamp_short_load`` and
+  and 85 C and 1.62 V and 1.98 V, and the goal ``gain_sigma_ratio`` (at least 1.6). Rows of
+  the project's own:
+
+  - ``model_a0``, a floor of 70 dB on the open-loop gain that the model bench fits;
+  - ``acquisition``, a stretch row with no limit that prints the ADC sampling time;
+  - ``distortion``, at most -74 dB of harmonics 2 to 10 at 800 mVpp and 1 kHz;
+  - ``powerdown_current`` (at most 1 uA), ``powerdown_input`` (at most 10 nA) and
+    ``powerdown_follow`` (vout within 1 mV of the input pin), with en low and vin at
+    vcm + 50 mV and vcm - 50 mV;
+  - ``wakeup``, at most 10 us from en rising to vout within 0.22 mV, after en was low for 1 us
+    and 1 ms, with the macro running before or powered up with en low;
+  - ``trim_stepping``, no operating point of the trim bench needing gmin stepping.
+
+  Four planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout, must fail
+  ``function_tt``), ``open_startup`` (the start-up device's drain open in the bias schematic
+  and layout, must fail ``startup``), and one patch in two entries, ``opamp_short_load`` and
   ``opamp_short_load_model`` (the op-amp's second-stage load drawn at minimum length, must
   fail ``gain`` and ``model_a0``).
 - ``signoff/cocgain_opamp.toml`` (kind analog): DRC, LVS and extraction of the op-amp core, and
@@ -31,6 +42,17 @@ What the sign-off run covers
 - ``signoff/cocgain_rnet.toml`` (kind analog): DRC, LVS and extraction of the array, its DC
   ratio R_B / R_A (16.31 to 16.46, the project's own row), and the planted fault
   ``array_strap`` (one vin strap on the R_B string, must fail LVS).
+- ``signoff/cocgain_bias.toml`` (kind analog): DRC, LVS and extraction of the bias reference,
+  and the current of a pbias unit drawn as the op-amp draws its fingers, into the real pbias
+  loads after a supply ramp (2.5 to 10 uA).
+- ``signoff/cocgain_trimdac.toml`` (kind analog): DRC, LVS and extraction of the trim DAC, and
+  its smallest code step over its mean step in 16 mismatch samples at tt (at least 0.5).
+- ``signoff/cocgain_rnet_series16.toml`` (kind analog): DRC, LVS and extraction of the
+  comparison network, and its DC ratio (16.04 to 16.38).
+
+The startup, powerdown and wakeup benches read device currents (the kick, the reference's leg)
+on the extracted bias, so they run as command benches through ``benches/deck_currents.py``,
+which finds each schematic device among the extracted ones by its terminal nets.
 
 The unit tests cover the trim procedure (synthetic curves of both polarities, ties and
 unequal residuals in both orders, missing, non-finite and out-of-rail readings, and a garbled
@@ -38,12 +60,36 @@ reading at each read in turn), the two bench post scripts, the generated netlist
 read-out (a 1.000 mV source in series with inp in a copy of the macro), the loop bench's
 double injection on a linear loop with a known gain and a loaded input, and the acquisition
 bench's measurement on a source of known resistance, a late disturbance, a moving source and a
-switch that never closes. ``tests/test_model_bench.py`` runs the model bench's fits on
-synthetic responses with known parameters (both signs, poor starts first and last, too few
-points), its nodal supply equation against an independent solve, the offset fit with its
-temperatures in either order, and the compiled model itself in ngspice against its own
-equations: the gain at 1 kHz, the offset at four codes and two temperatures, the supply ripple
-and the supply current.
+switch that never closes. Newer tests run the distortion read-out on amplifiers with known
+second and third harmonics, the DAC bench's step read-out on DACs of known weights (one with a
+flat step), the device-current runner on a device split into two fingers with one of them
+reversed, the trim bench's nodesets, run indicator and count of stepped operating points, and
+the sigma record on sample folders with known spreads. ``tests/test_model_bench.py`` runs the
+model bench's fits on synthetic responses with known parameters (both signs, poor starts first
+and last, too few points), its nodal supply equation against an independent solve, the offset
+fit with its temperatures in either order, and the compiled model itself in ngspice against its
+own equations: the gain at 1 kHz, the offset at four codes and two temperatures, the supply
+ripple, the supply current, and vout following vin with en low.
+
+Figures of the project's own rows
+---------------------------------
+
+From the ``make signoff`` run of this tree (all blocks extracted):
+
+=============  ==========  ==========  ==========  ==========  ==============
+Corner         Distortion  en low      en low      Wake-up     Kick, en low
+               dB          supply nA   input nA    us (worst)  pA (worst)
+=============  ==========  ==========  ==========  ==========  ==============
+tt             -92.9       0.17        2.7         5.51        0.31
+ss_cold        -93.9       0.14        2.2         6.76        0.004
+ff_hot         -81.8       0.45        3.5         4.30        4.5
+sf_cold        -96.1       0.14        2.1         5.37        0.04
+=============  ==========  ==========  ==========  ==========  ==============
+
+The wake-up figure is the worst of en low for 1 us and 1 ms and of the macro running before or
+powered up with en low. The four cases lie within 0.23 us of each other at every corner. The
+kick current with en low is the largest of the powerdown and wakeup benches, read from 0.2 us
+after en falls (or from t = 0 when the supply comes up with en low) to en rising.
 
 Model
 -----
@@ -68,54 +114,102 @@ the model). Any failed simulation or fit makes it exit with an error. ``make rec
 at tt and then the model's long records, which CI does not run and which are marked as model
 figures wherever they are used.
 
+Sigma ratio over 300 samples
+----------------------------
+
+The locked sigma rows take 40 fixed-seed samples, and that estimate of the ratio scatters by
+some 16% with the seeds (review finding 8). ``make sigma`` runs the Monte Carlo bench on 300
+fixed-seed samples at tt and 1.62 V, outside CI, and ``benches/sigma_ratio.py`` takes both
+sigmas, their ratio, and its 95% interval by a paired bootstrap of 4000 resamples with a fixed
+seed (both amplifiers of a sample share its op-amp draw). One run of this tree, all blocks
+extracted, 14 min 54 s of wall time on 8 cores (113 min of CPU):
+
+===================================  ==========
+Figure                               300 samples
+===================================  ==========
+Gain sigma, equal-area network       0.01103 V/V
+Gain sigma, 16-series network        0.02256 V/V
+Sigma ratio                          2.045
+95% interval of the ratio            1.83 to 2.29
+Ratio of each block of 40 samples    1.59 to 2.43
+===================================  ==========
+
+Samples 1 to 40 are those of the sign-off run (the same sigmas, 0.01124 and 0.02512 V/V, ratio
+2.24). Of the seven blocks of 40 consecutive samples, one reads 1.59, below the goal's 1.6, so
+the goal can be missed by the statistics of 40 samples alone. The 300-sample ratio agrees with
+the 2.125 that equal-area partitioning predicts for the same area.
+
 Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest bench outside CI at the crossings that the
-specification's ranges allow: startup for the bias (both ramps), loop and bandwidth for the
-op-amp, psrr for the trim DAC, and gain for the network. It uses
-``crossed/cocgain_crossed.toml``, which includes the macro's configuration and adds the nine
-corners, and keeps one log per bench and corner in ``build/crossed``. A missed row is recorded
-there, and a run that gives no value fails the target.
+specification's ranges allow: startup, powerdown and wakeup for the bias and the power-down
+mode, loop and bandwidth for the op-amp, psrr for the trim DAC, and gain for the network. It
+uses ``crossed/cocgain_crossed.toml``, which includes the macro's configuration and adds the
+nine corners, and keeps one log per bench and corner in ``build/crossed``. A missed row is
+recorded there, and a run that gives no value fails the target.
 
-The figures below come from one ``make crossed`` run (JOBS=2, 384 s of wall time on 8 cores)
-on the design of this change, with the op-amp and array extracted. The gain row runs at
-1.62 V at every corner, the tt crossings included.
+The figures below come from one ``make crossed JOBS=8`` run (4 min 33 s of wall time, 34 min
+of CPU) on this tree, with every block extracted. The gain row runs at 1.62 V at every corner,
+the tt crossings included.
 
-=================  ========  =====  =======  =========  ========  ========  ======
-Corner             settle    PM     BW       psrr 10k   psrr 1M   gain      vdd_ref
-                   us        deg    kHz      dB         dB        V/V       V (1 ms)
-=================  ========  =====  =======  =========  ========  ========  ======
-ss, 85 C, high     5.77      70.7   1023     58.5       18.6      16.070    1.025
-ff, -40 C, low     3.85      68.0   1633     57.6       18.6      15.954    1.192
-ff, -40 C, high    4.16      74.0   878      61.3       19.3      16.052    1.178
-ff, 85 C, low      4.18      64.2   1756     58.1       17.9      15.967    1.026
-fs, -40 C          4.74      71.3   1182     51.2       19.7      16.009    1.155
-fs, 85 C           5.13      68.3   1278     55.8       18.2      15.993    0.984
-sf, 85 C           4.74      69.0   1390     57.0       19.2      15.977    1.077
-tt, high R low C   4.11      68.2   1269     65.5       17.1      16.061    1.095
-tt, low R high C   4.00      70.7   1296     63.0       20.6      15.963    1.113
-=================  ========  =====  =======  =========  ========  ========  ======
+=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
+Corner             settle  PM     BW    psrr     psrr    gain    wake    en     vdd
+                   us      deg    kHz   10k dB   1M dB   V/V     us      low    ref V
+                                                                         nA
+=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
+ss, 85 C, high     5.99    70.7   1005  58.3     18.1    16.069  7.52    0.26   1.024
+ff, -40 C, low     3.87    68.2   1583  57.5     18.0    15.953  4.80    0.14   1.191
+ff, -40 C, high    4.50    74.1   849   61.2     18.7    16.051  5.73    0.14   1.177
+ff, 85 C, low      4.33    64.3   1720  58.1     17.2    15.967  5.56    0.40   1.025
+fs, -40 C          4.82    71.4   1142  51.1     19.5    16.008  5.89    0.14   1.153
+fs, 85 C           5.26    68.4   1251  55.7     17.7    15.993  6.63    0.24   0.983
+sf, 85 C           4.89    69.0   1368  56.8     18.6    15.977  6.17    0.50   1.076
+tt, high R low C   4.41    68.2   1239  65.4     16.4    16.060  5.66    0.18   1.094
+tt, low R high C   4.15    70.8   1269  62.9     19.96   15.963  5.32    0.17   1.112
+=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
 
 Every corner is at 1.62 V except the two tt rows (1.8 V, 27 C). "high" and "low" name the R
-and C corner, and fs uses typical R and C. The settling figure is the 1 us ramp's; the 1 ms
-ramp reads 0 at every corner, and its output settles 190 to 390 us before vdd reaches 1.62 V.
-No binding row is missed at a crossed corner. The 1 MHz stretch row is missed at eight of the
-nine, as at the locked corners. An earlier pass with the op-amp on its schematic met it at all
-nine (20.3 to 23.8 dB).
+and C corner, and fs uses typical R and C. The settling figure is the 1 us ramp's, and the
+1 ms ramp reads 0 at every corner. The wake-up figure is the worst of its four cases, and "en
+low" is the supply current with en low. The input pin draws 2.2 to 3.6 nA with en low, and vout
+stays within 0.036 mV of it. No binding row and no row of the project's own is missed at a
+crossed corner. The 1 MHz stretch row is missed at all nine.
 
 Run time
 --------
 
-A fresh clone with an empty HOME and the shared folder beside it passed ``.ci/run`` in
-9 min 30 s of wall time on 8 cores (58 min of CPU): 836 unit tests, both layouts, the model
-build, then the three sign-off runs, all ending SIGNOFF PASS. The macro's run takes most of it,
-about 9 minutes, of which the spec rows are 425 s and the four faults 114 s. The drawn blocks'
-own runs take under 20 s each. The target is 30 minutes.
+Both runs below are ``make signoff`` in a fresh clone on this 8-core machine, with nothing
+else of weight running, timed by ``/usr/bin/time``. The first is the tree before the power-down
+pin (the second landed design), the second is this tree.
+
+==========================  ================  ================
+Figure                      Before            After
+==========================  ================  ================
+Wall time                   15 min 47 s       15 min 8 s
+CPU time                    109 min           102 min
+Macro's spec rows (wall)    848 s             744 s
+Macro's faults (wall)       80 s              128 s
+Trim bench, 256 runs (CPU)  5599 s            3817 s
+Trim bench, mean per run    21.9 s            14.9 s
+Gmin-stepping starts        4373              0
+==========================  ================  ================
+
+The per-run figures are summed from the run folders of each sign-off, with every core busy.
+The gain is in that busy case. One trim run alone on an otherwise idle machine (ss_cold, -40 C,
+1.62 V, sample 1, twice each) takes 5.0 s of wall time before and 8.0 s after, because the
+after netlist holds the extracted bias and DAC (595 device and capacitor lines against 282),
+and more than half of the after run is its two loads of that deck. Under the sign-off's load
+the runs that stepped slowed by 4.4 times against 1.9 times for the new ones. Two things take
+back part of the gain over the whole run: every macro bench is slower with the extracted
+blocks (the Monte Carlo bench from 12.1 s to 22.5 s a run), and the new rows add 24 runs
+(wakeup, powerdown, distortion). The open start-up fault now rebuilds the layouts, which adds
+about 50 s to the faults.
 
 Not covered yet
 ---------------
 
 The 1 MHz supply rejection stretch row is missed and stands in ``signoff/pending`` with its best
-figure. The bias reference and the trim DAC are not drawn, and the top level has no layout, so
-the wires between blocks are estimates.
+figure. The top level is not drawn, so the wires between blocks are estimates, and the macro
+has no GDS, LEF or Verilog view of its own. The x4 and x9 macros are not built. Each of these
+stands in ``signoff/pending``.

@@ -1,12 +1,15 @@
 import math
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stub_bench import run_stubbed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "acquisition.sp"
 INCLUDE = ".include $ROOT/design/cocgain.spice"
 
@@ -16,19 +19,7 @@ R_SAMPLE = 500 + 0.1  # bench resistor and the switch's on resistance
 
 
 def run_bench(folder, case, params="", deck=None):
-    deck = deck or DECK.read_text()
-    assert deck.count(INCLUDE) == 1 and "{vdd}" in deck
-    circuit = params + (CASES / case).read_text()
-    (folder / "acquisition.sp").write_text(deck.replace(INCLUDE, circuit).replace("{vdd}", "1.8"))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "acquisition.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return done, figures
+    return run_stubbed(folder, deck or DECK.read_text(), INCLUDE, case, params, timeout=120)
 
 
 def settled(done, figures):

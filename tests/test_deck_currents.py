@@ -1,6 +1,5 @@
 """Device currents named by schematic devices, found again in a netlist whose cell is split into
 fingers and renumbered."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,11 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import deck_currents  # noqa: E402
+from stub_bench import MODELS, SPICEINIT  # noqa: E402
 from deck_currents import DeckError  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 MODEL = "sky130_fd_pr__nfet_01v8"
 
 SCHEMATIC = f""".subckt blk d g vss
@@ -50,18 +50,6 @@ print sink_ua source_ua
 .endc
 .end
 """
-
-MODELS = """.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/corners/tt.spice
-.include {kit}/rescap/res_typical__cap_typical.spice
-.temp 27
-"""
-
 
 @pytest.fixture
 def design(tmp_path, monkeypatch):
@@ -132,10 +120,10 @@ def test_unreadable_instance_fails():
 
 # SIMULATION
 def run(tmp_path, netlist_text):
-    (tmp_path / "header.spice").write_text(MODELS.format(kit=KIT))
+    (tmp_path / "header.spice").write_text(MODELS + ".temp 27\n")
     (tmp_path / "cells.spice").write_text(netlist_text)
     (tmp_path / "top.spice").write_text(TOP)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK.format(top=tmp_path / "top.spice"))
     output = deck_currents.run_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)

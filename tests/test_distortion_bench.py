@@ -1,13 +1,15 @@
 """The distortion bench's harmonic read-out on amplifiers with known harmonics."""
 import math
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stub_bench import run_stubbed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "distortion.sp"
 INCLUDE = ".include $ROOT/design/cocgain.spice"
 AMPLITUDE = 0.025
@@ -15,19 +17,7 @@ GAIN = 16.0
 
 
 def run_bench(folder, case, params=""):
-    deck = DECK.read_text()
-    assert deck.count(INCLUDE) == 1 and "{vdd}" in deck
-    circuit = params + (CASES / case).read_text()
-    (folder / "distortion.sp").write_text(deck.replace(INCLUDE, circuit).replace("{vdd}", "1.8"))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "distortion.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return done, figures
+    return run_stubbed(folder, DECK.read_text(), INCLUDE, case, params)
 
 
 def harmonics(square, cube):

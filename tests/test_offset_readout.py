@@ -1,30 +1,17 @@
 """The offset read as v(inp) - v(inn) in a copy of the macro with a known source in series with inp."""
-import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-BLOCKS = ["cocgain_bias", "cocgain_opamp", "cocgain_trimdac", "cocgain_rnet"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-MODELS = """.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {kit}/continuous/parameters_fet_tt.spice
-.include {kit}/continuous/parameters_res_nom.spice
-.include {kit}/continuous/parameters_cap_nom.spice
-.include {kit}/continuous/models_global.spice
-.include {kit}/continuous/models_fet.spice
-.include {kit}/continuous/models_bjt.spice
-.include {kit}/continuous/models_diodes.spice
-.include {kit}/continuous/models_resistors.spice
-.include {kit}/continuous/models_capacitors.spice
-.include {kit}/corners/tt.spice
-.include {kit}/corners/tt/specialized_cells.spice
-.include {kit}/rescap/res_typical__cap_typical.spice
-.include {kit}/rescap/res_typical__cap_typical__lin.spice
-"""
+from stub_bench import MODELS, SPICEINIT  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["cocgain_bias", "cocgain_opamp", "cocgain_trimdac", "cocgain_rnet"]
 
 # Same fixture as the benches: 100 Ohm pad, vcm through 1 kOhm, code 16, ADC load
 DECK = """offset readout
@@ -64,10 +51,10 @@ def read_offset(folder, source_mv):
     top = amplifier.sub("XAMP inp_amp ", top)
     top = top.replace(".ends cocgain_core", f"VOS inp inp_amp {source_mv}m\n.ends cocgain_core")
     (folder / "cocgain.spice").write_text(top)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     blocks = "\n".join(f".include {ROOT}/design/{block}.spice" for block in BLOCKS)
     deck = folder / "offset.sp"
-    deck.write_text(DECK.format(models=MODELS.format(kit=KIT), blocks=blocks, top=folder / "cocgain.spice"))
+    deck.write_text(DECK.format(models=MODELS, blocks=blocks, top=folder / "cocgain.spice"))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = re.findall(r"^offset_mv = (\S+)", done.stdout, re.M)

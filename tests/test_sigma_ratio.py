@@ -81,3 +81,16 @@ def test_too_few_samples_fail(tmp_path):
     write_run(tmp_path, zip(spread(2), spread(2, 4)))
     with pytest.raises(SampleError, match="too few"):
         sigma_ratio.read_run(tmp_path)
+
+
+def test_blocks_of_forty_follow_their_own_samples(tmp_path):
+    equal = spread(125)
+    series = 16.0 + 2.0 * (equal - 16.0)
+    series[80:120] = 16.0 + 3.0 * (equal[80:120] - 16.0)
+    ratios = sigma_ratio.block_ratios(np.column_stack([equal, series]))
+    assert ratios == pytest.approx([2.0, 2.0, 3.0], rel=1e-9)
+
+
+def test_too_few_samples_for_a_block_fail():
+    with pytest.raises(SampleError, match="no block"):
+        sigma_ratio.block_ratios(np.column_stack([spread(39), spread(39, 4)]))

@@ -27,6 +27,8 @@ STATE = """* Intermediate Transient Solution
 .ic v(xdut.xcore.xdac.trim4_n) = 1.43e-08
 .ic v(xdut.xcore.xdac.sinkgate) = 0.466823
 .ic v(xdut.xcore.out) = 0.578505
+.ic v(xdut.xnet.net_10_515_n87_08) = 0.636569
+.ic v(xdut.xcore.xamp.start1) = 0.1
 """
 
 
@@ -37,6 +39,8 @@ def test_running_state_becomes_nodesets():
         ".nodeset v(xdut.xcore.pbias)=0.714128",
         ".nodeset v(xdut.xcore.xbias.rtop)=0.046957",
         ".nodeset v(xdut.xcore.out)=0.578505",
+        ".nodeset v(xdut.xnet.net_10_515_n87_08)=0.636569",
+        ".nodeset v(xdut.xcore.xamp.start1)=0.1",
     ]
 
 

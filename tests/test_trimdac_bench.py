@@ -1,27 +1,24 @@
 """The trim DAC bench's step read-out on a DAC of known weights."""
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stub_bench import run_stubbed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "trimdac_steps.sp"
 INCLUDE = ".include $ROOT/design/cocgain_trimdac.spice"
 UNIT = 50e-9
 
 
 def run_bench(folder, weights):
-    deck = DECK.read_text()
-    assert deck.count(INCLUDE) == 1 and "{vdd}" in deck
     params = " ".join(f"weight{bit}={weight * UNIT!r}" for bit, weight in enumerate(weights))
-    circuit = f".param {params}\n" + (CASES / "trimdac_weights.sp").read_text()
-    (folder / "steps.sp").write_text(deck.replace(INCLUDE, circuit).replace("{vdd}", "1.8"))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done, figures = run_stubbed(folder, DECK.read_text(), INCLUDE, "trimdac_weights.sp", f".param {params}\n", 120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.M)}
+    return figures
 
 
 def expected(weights):

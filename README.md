@@ -3,7 +3,8 @@
 cocgain is a fixed-gain x16 inverting amplifier for SKY130, built as a hard macro that sits
 between a microcontroller pin and the sampling capacitor of its SAR ADC. The gain is accurate
 to 1% from the input pin with no gain trim: it comes from an equal-area resistor ratio and a
-high loop gain. A 5-bit code, written once in production test, removes the offset.
+high loop gain. A 5-bit code, written once in production test, removes the offset. An enable
+pin en switches the whole macro off between conversions, where it draws under a nanoampere.
 
 The gain network follows the equal-area rule of Lin and Geiger (Resistor Layout Techniques for
 Enhancing Yield in Ratio-Critical Monolithic Applications, section Optimal Area Partitioning).
@@ -21,10 +22,10 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
                    vdd
                     |
   +-----------------+------------------------------------------+
-  |  cocgain_bias  -- pbias -->  op-amp tail, second stage,    |
-  |                              DAC replica                   |
+  |  en --> cocgain_bias -- pbias -->  op-amp tail, second     |
+  |                                    stage, DAC replica      |
   |                                                            |
-  |  trim[4:0] --> cocgain_trimdac -- outa/outb --> load nodes |
+  |  trim[4:0], en --> cocgain_trimdac -- outa/outb --> loads  |
   |                                                            |
   |  vin -- R_A (4 par) --+-- R_B (4 ser + pad segment) --+    |
   |        cocgain_rnet   |                               |    |
@@ -38,16 +39,22 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 | Block | File | Contents |
 |---|---|---|
 | cocgain | design/cocgain.spice | top level, wiring and estimated wire loads only |
-| cocgain_bias | design/cocgain_bias.spice | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, with start-up branch; schematic |
+| cocgain_bias | design/cocgain_bias.spice, layout/cocgain_bias.tcl | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, start-up branch gated by en, power-down pull-up and pull-down; drawn |
 | cocgain_opamp | design/cocgain_opamp.spice, layout/cocgain_opamp.tcl | two-stage Miller op-amp, pfet_01v8_lvt pair in common-centroid with its n-well on the tail; drawn |
-| cocgain_trimdac | design/cocgain_trimdac.spice | 5-bit binary current DAC on the load nodes, unit current from a tail replica; schematic |
+| cocgain_trimdac | design/cocgain_trimdac.spice, layout/cocgain_trimdac.tcl | 5-bit binary current DAC on the load nodes, unit current from a tail replica, 31 sink units in common centroid, and the switch that holds outb at vss with en low; drawn |
 | cocgain_rnet | design/cocgain_rnet.spice, layout/cocgain_rnet.tcl | eight res_high_po_2p85 units (about 19.5 kOhm each) in one row D A B B A A B B A D; drawn |
-| cocgain_rnet_series16 | design/cocgain_rnet_series16.spice | same-area comparison network, used by the Monte Carlo bench only; schematic |
+| cocgain_rnet_series16 | design/cocgain_rnet_series16.spice, layout/cocgain_rnet_series16.tcl | same-area comparison network in one row D, 8 B, A, 8 B, D, used by the Monte Carlo bench only; drawn |
 
 | Drawn block | Area | Run |
 |---|---|---|
 | cocgain_opamp | 19956 um2 (about 189 x 104 um) | `signoff run signoff/cocgain_opamp.toml` |
 | cocgain_rnet | 8452 um2 (45.2 x 187.0 um) | `signoff run signoff/cocgain_rnet.toml` |
+| cocgain_bias | 6343 um2 (110.3 x 57.5 um) | `signoff run signoff/cocgain_bias.toml` |
+| cocgain_trimdac | 12056 um2 (174.7 x 69.0 um) | `signoff run signoff/cocgain_trimdac.toml` |
+| cocgain_rnet_series16 | 7859 um2 (81.0 x 97.0 um), comparison only | `signoff run signoff/cocgain_rnet_series16.toml` |
+
+The four blocks of the macro add up to 46807 um2 before the top level's wiring, which is not
+drawn yet.
 
 ![op-amp layout](doc/cocgain_opamp_layout.png)
 
@@ -59,49 +66,67 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 | vcm | input | 0.7 V common-mode reference, from a 1 kOhm source |
 | vout | output | output to the ADC's 4 pF sampling capacitor through 500 Ohm |
 | trim4 .. trim0 | input | offset trim code, static CMOS levels; 16 is the untrimmed default |
+| en | input | enable, active high, static CMOS level on vdd; low switches the macro off |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 ## Results
 
-Figures from `make signoff` on this tree, which runs `signoff run signoff/cocgain.toml` and ends
-SIGNOFF PASS. The op-amp and the gain network are simulated from their extracted layouts
-(capacitance, with the array's bus resistance computed from the drawn geometry). The bias, the
-DAC and the wiring between blocks are schematics with estimated loads, so signoff labels the
-rows "met on the schematic". Each
-figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
-ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R, high C) unless the row
-names fewer.
+Figures from `make signoff` on this tree, which runs `signoff run` on each configuration in
+signoff/ and ends SIGNOFF PASS for every one, the macro's last. All four blocks of the macro and
+the comparison network are simulated from their extracted layouts (capacitance, with the arrays'
+bus resistance computed from the drawn geometry), so signoff's table says "met" on every row.
+The wiring between blocks is still an estimate in design/cocgain.spice, because the top level
+is not drawn. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R,
+high C) unless the row names fewer.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.021 | tt |
-| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.952 to 16.050 | all corners |
-| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.952 to 16.050 | all corners |
-| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 15.989 to 16.042 | tt, 1.62 V |
-| Gain sigma, equal-area / series network | stretch | 0.0116 / 0.0257 V/V | tt, 40 samples |
-| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.22 | tt, 40 samples |
-| Offset sigma before trim | stretch | 0.214 mV | tt, 40 samples |
-| Offset after trim (offset_trimmed) | at most 2 mV | 0.359 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
-| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 51.3 dB | sf_cold, code 0 |
-| Supply rejection at 1 MHz | stretch, 20 dB | 15.9 dB (missed) | sf_cold |
-| Supply current | at most 400 uA | 107 uA | tt |
-| Closed-loop bandwidth | at least 500 kHz | 899 kHz | ss_cold |
-| Loop phase margin, double injection | at least 55 deg | 64.2 deg (gain margin 19.2 dB) | ff_hot |
-| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.13 us | ss_cold, 1 us ramp |
-| Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.4 nV/rtHz | ff_hot |
+| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.020 | tt |
+| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.951 to 16.049 | all corners |
+| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.951 to 16.049 | all corners |
+| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 16.003 to 16.045 | tt, 1.62 V |
+| Gain sigma, equal-area / series network | stretch | 0.0112 / 0.0251 V/V | tt, 40 samples |
+| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.24 | tt, 40 samples |
+| Offset sigma before trim | stretch | 0.237 mV | tt, 40 samples |
+| Offset after trim (offset_trimmed) | at most 2 mV | 0.336 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
+| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 49.8 dB | sf_cold |
+| Supply rejection at 1 MHz | stretch, 20 dB | 15.7 dB (missed) | sf_cold |
+| Supply current | at most 400 uA | 104.6 uA | tt |
+| Closed-loop bandwidth | at least 500 kHz | 874 kHz | ss_cold |
+| Loop phase margin, double injection | at least 55 deg | 64.3 deg | ff_hot |
+| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.30 us | ss_cold, 1 us ramp |
+| Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.5 nV/rtHz | ff_hot |
 | Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | ff_hot |
-| Model's fitted open-loop gain (model_a0, own row) | at least 70 dB | 75.7 dB | ff_hot |
-| ADC acquisition to 0.22 mV (own stretch row) | no limit | 866 to 1064 ns | ff_hot slowest |
+| Model's fitted open-loop gain (model_a0, own row) | at least 70 dB | 75.6 dB | ff_hot |
+| ADC acquisition to 0.22 mV (own stretch row) | no limit | 886 to 1083 ns | ff_hot slowest |
+| Distortion, 800 mVpp at 1 kHz (own row) | at most -74 dB | -81.8 dB | ff_hot |
+| Supply current with en low (own row) | at most 1 uA | 0.45 nA | ff_hot |
+| Input pin current with en low (own row) | at most 10 nA | 3.5 nA | ff_hot |
+| vout against the input pin with en low (own row) | at most 1 mV | 0.031 mV | ff_hot |
+| Wake-up to 0.22 mV after 1 us and 1 ms low, and from power-up (own row) | at most 10 us | 6.76 us | ss_cold, from power-up |
+| Trim bench operating points that needed gmin stepping (own row) | 0 | 0 | every sample and point |
 
-The two drawn blocks also carry rows of their own, on their extracted layouts: the op-amp's
-open-loop gain with the gain network and ADC on its output is 75.7 to 77.5 dB (at least 74 dB),
-and the array's ratio R_B / R_A is 16.402 at every corner (16.31 to 16.46). Both configurations
-end SIGNOFF PASS with no DRC error and an LVS match.
+The drawn blocks also carry rows of their own, on their extracted layouts, and each
+configuration ends SIGNOFF PASS with no DRC error and an LVS match:
+
+| Configuration | Row | Limit | Figure |
+|---|---|---|---|
+| signoff/cocgain_opamp.toml | open-loop gain with the network and ADC on its output | at least 74 dB | 75.7 to 77.5 dB |
+| signoff/cocgain_rnet.toml | array ratio R_B / R_A | 16.31 to 16.46 | 16.402 at every corner |
+| signoff/cocgain_bias.toml | pbias unit current into a replica of its loads | 2.5 to 10 uA | 3.47 (ss_cold) to 6.69 uA (ff_hot) |
+| signoff/cocgain_trimdac.toml | smallest of the 31 code steps, 16 samples at tt | at least 0.5 LSB | 0.809 LSB |
+| signoff/cocgain_rnet_series16.toml | comparison network ratio | 16.04 to 16.38 | 16.212 at every corner |
 
 The model row compares the Verilog-A model (model/cocgain.va, built by OpenVAF) with the
 transistors in the gain bench's fixture at each corner. The model bench fits every parameter of
 the model from transistor runs of the blocks at that corner. The one stretch row still missed
-(supply rejection at 1 MHz) is listed in `signoff/pending`, which CI prints.
+(supply rejection at 1 MHz) is listed in `signoff/pending`, which CI prints, beside the parts
+not built yet: the drawn top level with its views, and the x4 and x9 macros.
+
+The figures of the project's own rows at every corner, and the records kept outside CI (300
+Monte Carlo samples, crossed corners, run times), are in doc/verification.rst. The datasheet
+(doc/datasheet.rst) gives every figure with its view.
 
 cocgain has no logic. The trim code is a static pin, and the inverters that drive the DAC's
 switches are transistors inside the DAC block, so no OpenROAD flow and no logic fault apply.
@@ -115,10 +140,12 @@ Two commands on a fresh machine, from the repository's root:
 | Main job: the whole macro's sign-off run | `make deps signoff` |
 | Tests: unit tests, then the sign-off run | `make deps test` |
 
-`.ci/run` installs what it uses and calls `make test`. `make signoff` first builds both layouts
-from their scripts into build/layout (`make layout`). While designing, `make sim BENCH=gain
+`.ci/run` installs what it uses and calls `make test`. `make signoff` first builds every layout
+from its script into build/layout (`make layout`) and the model (`make model`). While designing, `make sim BENCH=gain
 CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
-the crossed corners outside CI (figures in doc/verification.rst), and `make pictures` redraws
+the crossed corners outside CI (figures in doc/verification.rst), `make sigma` runs 300
+fixed-seed Monte Carlo samples and records both networks' sigmas and their ratio with its 95%
+interval in build/records, and `make pictures` redraws
 the layout pictures in doc/ from the GDS. `make records` runs the model bench at tt and then
 the model's long records (offset at every code over temperature, supply rejection against
 frequency, gain against source resistance) into build/records. `make datasheet` draws the
@@ -154,10 +181,10 @@ with `TrimError`. A clean run takes 15 reads.
 |---|---|
 | design/ | one subcircuit per file, the top level, and the two scripts that type out the regular netlists (the DAC and the series network) |
 | layout/ | one Magic Tcl script per drawn block, placing the kit's device generators |
-| benches/ | ngspice decks, one per figure group, the trim and model benches, the model's records and two post scripts |
+| benches/ | ngspice decks, one per figure group, the trim and model benches, the runner that reads device currents on extracted cells, the model's records, the sigma record and two post scripts |
 | model/ | the Verilog-A model |
 | trim/ | the production trim procedure |
-| signoff/ | the macro's configuration, one for each drawn block, the locked limits and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits (with those of the x4 and x9 macros, not built yet) and the pending list |
 | crossed/ | the configuration of the crossed-corner runs, outside CI |
 | tests/ | unit tests, their cases and case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, verification notes, the plots and the two scripts that draw them |
