@@ -53,7 +53,8 @@ First review
      - A dead bias leaves vout near 0.7 V through the network, so ``settle_us`` reads about zero.
      - high
      - Settling counts only once the reference's resistor voltage (n U_T ln K) has passed half its
-       nominal value. The measure fails when it never does. The start-up branch current is
+       nominal value. A reference still below that at the end of the run reads the whole run as
+       its settling (60 us), which fails the row by value. The start-up branch current is
        printed.
      - startup bench at both ramps and every corner, and the ``open_startup`` fault.
    * - 5
