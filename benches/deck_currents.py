@@ -5,9 +5,10 @@ device is found there by its model and terminal nets, with drain and source in e
 Usage: deck_currents.py DECK"""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice_session import SimulationError, batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -139,16 +140,10 @@ def run_deck(deck_path, header, netlist_path, folder):
     text = f'{title}\n.include "{header}"\n.include "{netlist_path}"\n' + expand(body, circuits, schematic, netlist)
     run = Path(folder) / "run.sp"
     run.write_text(text)
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (Path(folder) / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise DeckError(f"ngspice exited with status {done.returncode}, see run.log")
-    for line in output.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(("error", "fatal")) or "timestep too small" in lowered:
-            raise DeckError(f"ngspice: {line.strip()}")
-    return done.stdout
+    try:
+        return batch(run)
+    except SimulationError as error:
+        raise DeckError(str(error)) from None
 
 
 def main():

@@ -3,7 +3,6 @@ the gain bench's fixture on the transistors and on the model, and prints how far
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from spice_session import Ngspice, SimulationError  # noqa: E402
+from spice_session import Ngspice, SimulationError, batch  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "cocgain.osdi"
 TOP = ROOT / "design" / "cocgain.spice"
@@ -130,19 +129,10 @@ def top_level():
 def run_batch(deck_text, path, names):
     """Runs a deck in batch mode in its own process and returns the figures that it prints."""
     path.write_text(deck_text)
-    log = path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{path.name}: ngspice exited with status {result.returncode}, see {log.name}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith(("error", "fatal")) or "timestep too small" in lowered:
-            raise SimulationError(f"{path.name}: {line.strip()}")
+    stdout = batch(path)
     figures = {}
     for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", result.stdout, re.M)
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", stdout, re.M)
         if len(found) != 1:
             raise SimulationError(f"{path.name}: {name} printed {len(found)} times")
         figures[name] = float(found[0])

@@ -1,11 +1,30 @@
 import ctypes
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 
 
 class SimulationError(Exception):
     pass
+
+
+def batch(path):
+    """Runs the deck at path with ngspice -b in its own folder, keeps the output beside it as a
+    .log file, and returns what ngspice printed on stdout. An error line voids the run."""
+    path = Path(path)
+    log = path.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{path.name}: ngspice exited with status {result.returncode}, see {log.name}")
+    for line in output.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal")) or "timestep too small" in lowered:
+            raise SimulationError(f"{path.name}: {line.strip()}")
+    return result.stdout
 
 
 class VectorInfo(ctypes.Structure):
