@@ -206,6 +206,13 @@ blocks (the Monte Carlo bench from 12.1 s to 22.5 s a run), and the new rows add
 (wakeup, powerdown, distortion). The open start-up fault now rebuilds the layouts, which adds
 about 50 s to the faults.
 
+A fresh clone of this tree with an empty HOME and the shared folder beside it passed
+``.ci/run`` in 14 min 39 s of wall time on 8 cores (99 min of CPU): 884 unit tests, the five
+layouts, the model build, then the six sign-off runs, all ending SIGNOFF PASS, with the
+macro's last. Its spec rows took 722 s and its four faults 112 s, and the drawn blocks' own runs
+under 20 s each. Every figure of the macro's run equals that of the ``make signoff`` run above.
+The target is 30 minutes.
+
 Not covered yet
 ---------------
 
