@@ -46,7 +46,8 @@ def numbers(path, fields, where):
 
 def read_wrdata(path, names, span, start_within=0.0):
     """Columns of a file written by ngspice wrdata with wr_singlescale and wr_vecnames set. The
-    scale must rise strictly and run from span[0] to span[1], so a run cut short is caught."""
+    scale must rise strictly and run from span[0] to span[1], so a run cut short is caught. A
+    span[1] of None leaves the end to the caller, for a run whose length the data sets."""
     if not path.is_file():
         raise DataError(f"{path}: missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -66,9 +67,9 @@ def read_wrdata(path, names, span, start_within=0.0):
     if np.any(np.diff(scale) <= 0):
         raise DataError(f"{path}: {names[0]} does not rise strictly")
     if not (math.isclose(scale[0], span[0], rel_tol=1e-6, abs_tol=start_within)
-            and math.isclose(scale[-1], span[1], rel_tol=1e-6)):
+            and (span[1] is None or math.isclose(scale[-1], span[1], rel_tol=1e-6))):
         raise DataError(f"{path}: {names[0]} runs from {scale[0]:g} to {scale[-1]:g}, "
-                        f"expected {span[0]:g} to {span[1]:g}")
+                        f"expected {span[0]:g} to {'its end' if span[1] is None else f'{span[1]:g}'}")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
@@ -354,15 +355,10 @@ def plot_wakeup(spec, records, out):
     runs = corner_runs(spec, "wakeup", lambda corner: f"{corner}_{WAKEUP_CASE}")
     curves = {}
     for corner, run in runs.items():
+        # The run's length follows en's edge, so its end is checked against that edge below
         path = run / "wakeup.dat"
-        if not path.is_file():
-            raise DataError(f"{path}: missing")
-        names = ["time", "v(en)", "v(vout)"]
-        first = path.read_text().split("\n", 1)[0].split()
-        if first != names:
-            raise DataError(f"{path}: header {' '.join(first)}, expected {' '.join(names)}")
-        end = np.loadtxt(path, skiprows=1)[-1, 0]
-        data = read_wrdata(path, names, (0, end), start_within=1e-9)
+        data = read_wrdata(path, ["time", "v(en)", "v(vout)"], (0, None), start_within=1e-9)
+        end = data["time"][-1]
         # en also rises with the supply ramp, so the wake-up edge is the last rising crossing
         level = 0.5 * data["v(en)"].max()
         above = data["v(en)"] > level
@@ -397,14 +393,14 @@ def plot_distortion(spec, records, out):
         levels[corner] = (legend_label(corner, run), harmonics, thd)
 
     chart, (axes,) = new_chart()
-    numbers_ = np.arange(2, DISTORTION_HARMONICS + 1)
+    orders = np.arange(2, DISTORTION_HARMONICS + 1)
     width = 0.8 / len(levels)
     floor = -160
     for offset, (corner, (label, harmonics, thd)) in enumerate(levels.items()):
-        axes.bar(numbers_ - 0.4 + (offset + 0.5) * width, harmonics - floor, width, bottom=floor,
+        axes.bar(orders - 0.4 + (offset + 0.5) * width, harmonics - floor, width, bottom=floor,
                  color=COLOURS[corner], label=f"{label}, THD {thd:.1f} dB")
     axes.axhline(DISTORTION_LIMIT_DB, color="grey", linestyle="--", label=f"THD limit {DISTORTION_LIMIT_DB} dB")
-    axes.set_xticks(numbers_)
+    axes.set_xticks(orders)
     axes.set_ylim(floor, -60)
     axes.set_xlabel("Harmonic")
     axes.set_ylabel("Level (dBc)")
