@@ -1,5 +1,5 @@
 cocgain acquisition: SAR ADC sampling capacitor recharged from 0 V, time to settle within half an LSB
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 cocgain bandwidth: closed-loop -3 dB bandwidth from the input pin into the ADC load
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
 VSIG pin 0 dc 0.7 ac 1

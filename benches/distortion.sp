@@ -1,5 +1,5 @@
 cocgain distortion: harmonics of an 800 mVpp output at 1 kHz into the ADC load
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 cocgain function: whole macro from power-up, gain at 1 kHz from the input pin
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY RAMP
 VDD vdd 0 pwl(0 0 20u {vdd})

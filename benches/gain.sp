@@ -1,5 +1,5 @@
 cocgain gain: closed-loop gain at 1 kHz from the input pin, 50 mVpp
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY
 VDD vdd 0 {vdd}

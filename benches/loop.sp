@@ -1,5 +1,5 @@
 cocgain loop: loop gain by double injection in the closed amplifier, phase and gain margin
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
 VSIG pin 0 0.7

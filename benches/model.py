@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from spice_session import Ngspice, SimulationError, batch  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "cocgain.osdi"
-TOP = ROOT / "design" / "cocgain.spice"
+TOP = ROOT / "design" / "cocgain_wired.spice"
 GAIN_DECK = ROOT / "benches" / "gain.sp"
 BITS = 5
 CODES = 2 ** BITS
@@ -351,7 +351,7 @@ def model_offset(parameters):
 # GAIN IN THE GAIN BENCH'S FIXTURE
 def gain_decks(parameters):
     text = GAIN_DECK.read_text()
-    top_include = ".include $ROOT/design/cocgain.spice"
+    top_include = ".include $ROOT/design/cocgain_wired.spice"
     dut = f"XDUT {DUT_NODES} cocgain"
     if text.count(top_include) != 1 or text.count(dut) != 1 or text.count(".control") != 1:
         raise FitError(f"{GAIN_DECK} does not hold the expected fixture")

@@ -1,5 +1,5 @@
 cocgain montecarlo: equal-area network against sixteen series units, gain, DC ratio and offset per sample
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
 VSIG pin 0 dc 0.7 sin(0.7 25m 1k)

@@ -1,5 +1,5 @@
 cocgain noise: input-referred noise at the input pin from .noise
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
 VSIG pin 0 dc 0.7 ac 1

@@ -1,5 +1,5 @@
 cocgain powerdown: supply current and input with en low, after the macro has run
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY RAMP, then the macro runs until en falls at 30 us
 VDD vdd 0 pwl(0 0 1u {vdd})

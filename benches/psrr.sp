@@ -1,5 +1,5 @@
 cocgain psrr: rejection of 100 mVpp supply ripple at 10 kHz and 1 MHz, worst of codes 0, 16 and 31
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY WITH RIPPLE
 VDDDC vdc 0 {vdd}

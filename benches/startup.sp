@@ -1,5 +1,5 @@
 cocgain startup: settling after the supply ramp, with the bias reference running
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY RAMP from 0 V over ramp_s
 VDD vdd 0 pwl(0 0 {ramp_s} {vdd})

@@ -1,5 +1,5 @@
 cocgain supply: idle supply current from a settled transient
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
 VSIG pin 0 0.7

@@ -28,7 +28,7 @@ RUNNING_FRACTION = 0.5
 DECK = """cocgain trim
 .include "{header}"
 .include "{netlist}"
-.include "{root}/design/cocgain.spice"
+.include "{root}/design/cocgain_wired.spice"
 
 VDD vdd 0 {{vdd}}
 

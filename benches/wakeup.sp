@@ -1,5 +1,5 @@
 cocgain wakeup: en rising to vout within half an LSB, after en was low for low_s
-.include $ROOT/design/cocgain.spice
+.include $ROOT/design/cocgain_wired.spice
 
 * SUPPLY RAMP over 1 us
 * With powerup = 0 the macro runs from the ramp until en falls at 40 us. With powerup = 1, en is

@@ -11,7 +11,7 @@ from stub_bench import run_stubbed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "acquisition.sp"
-INCLUDE = ".include $ROOT/design/cocgain.spice"
+INCLUDE = ".include $ROOT/design/cocgain_wired.spice"
 
 BAND = 1.8 / 8192
 C_SAMPLE = 4e-12

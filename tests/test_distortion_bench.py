@@ -11,7 +11,7 @@ from stub_bench import run_stubbed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "distortion.sp"
-INCLUDE = ".include $ROOT/design/cocgain.spice"
+INCLUDE = ".include $ROOT/design/cocgain_wired.spice"
 AMPLITUDE = 0.025
 GAIN = 16.0
 

@@ -35,7 +35,7 @@ def test_loop_bench_wires_the_array_as_the_top_level_does():
     # The loop bench copies the top level's network instance so that it can break the loop
     def wiring(text):
         return sorted(line for line in text.splitlines() if line.startswith(("XNET ", "RBUS", "RWINN ", "CWTAP ")))
-    top = (ROOT / "design/cocgain.spice").read_text().split(".ends cocgain\n")[0]
+    top = (ROOT / "design/cocgain_wired.spice").read_text().split(".ends cocgain\n")[0]
     bench = (ROOT / "benches/loop.sp").read_text()
     normalise = [line.replace(" vss ", " 0 ").replace("inn_tap inn ", "inn_tap ret ") for line in wiring(top)]
     assert wiring(bench) == sorted(normalise)

@@ -45,7 +45,7 @@ print offset_mv
 
 
 def read_offset(folder, source_mv):
-    top = (ROOT / "design/cocgain.spice").read_text()
+    top = (ROOT / "design/cocgain_wired.spice").read_text()
     amplifier = re.compile(r"(?m)^XAMP inp ")
     assert len(amplifier.findall(top)) == 1, "the op-amp instance is not where the test expects it"
     top = amplifier.sub("XAMP inp_amp ", top)
