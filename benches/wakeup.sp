@@ -12,7 +12,7 @@ cocgain wakeup: en rising to vout within half an LSB, after en was low for low_s
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 VTIME rise 0 {t_rise}
 RTIME rise 0 1k
-VQUIET quiet 0 {(1-powerup)*(t_edge+0.2u)}
+VQUIET quiet 0 {(1-powerup)*(t_edge+5n)}
 RQUIET quiet 0 1k
 
 * ENABLE through 1 kOhm, with 1 ns edges
@@ -40,7 +40,8 @@ XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 
-.save v(vout) v(en) v(rise) v(quiet) v(xdut.xcore.xbias.start)
+.save v(vout) v(en) v(rise) v(quiet) v(xdut.xcore.pbias) v(xdut.xcore.xbias.nbias)
+.save v(xdut.xcore.xbias.running) v(xdut.xcore.xbias.start)
 .save @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id]
 .control
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
@@ -69,7 +70,7 @@ if wake_us < 0
   let wake_us = 0
 end
 
-* Start-up kick while en is low, from 0.2 us after it falls, and its peak after en rises
+* Start-up kick while en is low, from 5 ns after it falls, and its peak after en rises
 let kick = @m.xdut.xcore.xbias.xms.msky130_fd_pr__nfet_01v8[id]
 meas tran kick_low MAX kick from=$&t_quiet to=$&t_rise
 meas tran kick_peak MAX kick from=$&t_rise to=$&tstop
@@ -81,6 +82,6 @@ print wake_us kick_low_na kick_peak_ua vfinal_v
 * CURVES FOR THE DATASHEET
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(en) v(vout)
+wrdata wakeup.dat v(en) v(vout) v(xdut.xcore.pbias) v(xdut.xcore.xbias.nbias) v(xdut.xcore.xbias.running) v(xdut.xcore.xbias.start)
 .endc
 .end

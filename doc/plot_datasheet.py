@@ -19,6 +19,8 @@ STARTUP_TAIL_S = 60e-6  # the bench runs this long after the ramp
 WAKEUP_CASE = "low_s_1e-06_powerup_0"
 WAKEUP_TAIL_S = 60e-6  # the bench runs this long after en rises
 WAKEUP_SPAN_US = (-2.0, 14.0)
+WAKEUP_COLUMNS = ["time", "v(en)", "v(vout)", "v(xdut.xcore.pbias)", "v(xdut.xcore.xbias.nbias)",
+                  "v(xdut.xcore.xbias.running)", "v(xdut.xcore.xbias.start)"]
 DISTORTION_HARMONICS = 10
 DISTORTION_LIMIT_DB = -74
 GAIN_NOMINAL = 16.0
@@ -357,7 +359,7 @@ def plot_wakeup(spec, records, out):
     for corner, run in runs.items():
         # The run's length follows en's edge, so its end is checked against that edge below
         path = run / "wakeup.dat"
-        data = read_wrdata(path, ["time", "v(en)", "v(vout)"], (0, None), start_within=1e-9)
+        data = read_wrdata(path, WAKEUP_COLUMNS, (0, None), start_within=1e-9)
         end = data["time"][-1]
         # en also rises with the supply ramp, so the wake-up edge is the last rising crossing
         level = 0.5 * data["v(en)"].max()

@@ -182,7 +182,7 @@ set pull_down_x [expr {$group_x + 0.965}]
 set nor_n_x [expr {$pull_down_x + 0.965 + 1.36}]
 set inverter_n_x [expr {$nor_n_x + 1.445 + $ring_gap + 1.05}]
 set detector_x [expr {$inverter_n_x + 0.965 + 2.715}]
-place $pull_down XPD $pull_down_x $row_n_y
+place $pull_down XMR $pull_down_x $row_n_y
 place $nor_n XM8 $nor_n_x $row_n_y
 place $inverter_n XENN $inverter_n_x $row_n_y
 place $detector XM5 $detector_x $row_n_y
@@ -420,9 +420,9 @@ riser $riser_vdd [expr {$row_bar + 0.1}] $row_p_y
 via1 $riser_vdd $row_p_y
 
 # START-UP NMOS ROW
-# XPD, XM8 with XM8B, XENN, XM5. vss columns tie to their rings in li.
+# XMR, XM8 with XM8B, XENN, XM5. vss columns tie to their rings in li.
 ring_tie [expr {$pull_down_x - 0.395}] [expr {$row_n_y - 1.1}] [expr {$row_n_y - 0.6}]
-tap_column [expr {$pull_down_x + 0.395}] [expr {$row_n_y - 0.5}] $c_nbias
+tap_column [expr {$pull_down_x + 0.395}] [expr {$row_n_y - 0.5}] $c_running
 tap_column $pull_down_x [expr {$row_n_y + 0.6}] $b_en_b
 
 foreach x [list [expr {$nor_n_x - 0.79}] [expr {$nor_n_x + 0.79}]] {
@@ -489,7 +489,7 @@ track $b_pbias [expr {$detector_x - 0.16}] [expr {$riser_pbias + 0.16}]
 track $c_nbias [expr {$riser_nbias - 0.16}] [expr {$detector_x - 1.985}]
 track $c_en_b [expr {$riser_en_b - 0.16}] [expr {$inverter_n_x + 0.555}]
 track $c_start [expr {$riser_start - 0.16}] 100.16
-track $c_running [expr {$detector_x + 1.985}] [expr {$riser_running + 0.16}]
+track $c_running [expr {$pull_down_x + 0.235}] [expr {$riser_running + 0.16}]
 track $d_pbias [expr {$cascode_drain - 0.16}] [expr {$riser_pbias + 0.16}]
 track $d_running [expr {[lindex $kick_columns 2] - 0.16}] [expr {$riser_running + 0.16}]
 
