@@ -15,10 +15,13 @@ deps:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Each script writes its cell, the generated device cells and the GDS into build/layout
+# Each leaf script writes its cell, the generated device cells and the GDS into build/layout.
+# layout/cocgain.tcl runs last, because it places the built blocks; it writes the macro's GDS
+# into build/gds and its LEF into build/lef.
+LEAF_SCRIPTS := $(filter-out layout/cocgain.tcl,$(wildcard layout/*.tcl))
 layout:
-	mkdir -p build/layout
-	for script in $(wildcard layout/*.tcl); do \
+	mkdir -p build/layout build/gds build/lef
+	for script in $(LEAF_SCRIPTS) layout/cocgain.tcl; do \
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
 	done
 
