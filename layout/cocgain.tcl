@@ -24,6 +24,7 @@ proc read_block {cell} {
     set lines [split [read $fd] "\n"]
     close $fd
     set scale 0.01
+    set use ""
     set label ""
     foreach line $lines {
         switch -glob -- $line {
@@ -91,7 +92,6 @@ proc place {cell name orientation x y} {
 }
 
 proc port_of {block name} { dict get $block ports $name }
-proc cx {r} { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }
 proc cy {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 
 # STRAPS AND VIAS
@@ -282,55 +282,56 @@ pin vout metal3 [list [expr {$macro_east - 1.0}] $y0 $macro_east $y1] 3
 lassign $x_vcm v0 v1
 set turn [expr {($dac_top + $amp_bottom) / 2.0}]
 set turn [list [expr {$turn - 0.4}] [expr {$turn + 0.4}]]
-seg vcm - metal3 $v0 0.0 $v1 [lindex $turn 1]
+seg vcm pin metal3 $v0 0.0 $v1 [lindex $turn 1]
 pin vcm metal3 [list $v0 0.0 $v1 1.0] 2
 set l [land_met1 [port_of $dac vcm] $x_land]
-via vcm - via1 {*}$l
-seg vcm - metal2 [lindex $l 0] [lindex $l 1] $v1 [lindex $l 3]
-via vcm - via2 $v0 [lindex $l 1] $v1 [lindex $l 3]
+via vcm dac via1 {*}$l
+seg vcm dac metal2 [lindex $l 0] [lindex $l 1] $v1 [lindex $l 3]
+via vcm dac via2 $v0 [lindex $l 1] $v1 [lindex $l 3]
 
 lassign [port_of $amp inp] q0 q1 q2 q3
 set c0 $q0
 set c1 [expr {$q0 + 0.5}]
 set top [expr {[lindex $cc 1] - 1.15}]
 set top [list [expr {$top - 0.8}] $top]
-seg vcm - metal3 $c0 [lindex $turn 0] $v1 [lindex $turn 1]
-via vcm - via3 $c0 [lindex $turn 0] $c1 [lindex $turn 1]
-seg vcm - metal4 $c0 [lindex $turn 0] $c1 [lindex $top 1]
-via vcm - via3 $c0 [lindex $top 0] $c1 [lindex $top 1]
-via vcm - via2 $c0 [lindex $top 0] $c1 [lindex $top 1]
-seg vcm - metal2 $c0 [lindex $top 0] $c1 $q3
+seg vcm amp metal3 $c0 [lindex $turn 0] $v1 [lindex $turn 1]
+via vcm amp via3 $c0 [lindex $turn 0] $c1 [lindex $turn 1]
+seg vcm amp metal4 $c0 [lindex $turn 0] $c1 [lindex $top 1]
+via vcm amp via3 $c0 [lindex $top 0] $c1 [lindex $top 1]
+via vcm amp via2 $c0 [lindex $top 0] $c1 [lindex $top 1]
+seg vcm amp metal2 $c0 [lindex $top 0] $c1 $q3
 
 # PBIAS
 # From the DAC's east edge to a line east of the op-amp, up to the gap under the bias, and
 # west along it past the bias's pbias port to the op-amp's.
 set l [land_met1 [port_of $dac pbias] $x_land]
-via pbias - via1 {*}$l
+via pbias dac via1 {*}$l
 lassign $x_pbias b0 b1
 set line [expr {$amp_top + $gap_bias / 2.0}]
 set line [list [expr {$line - 0.3}] [expr {$line + 0.3}]]
-seg pbias - metal2 [lindex $l 0] [expr {[cy $l] - 0.3}] $b1 [expr {[cy $l] + 0.3}]
-seg pbias - metal2 $b0 [expr {[cy $l] - 0.3}] $b1 [lindex $line 1]
+seg pbias dac metal2 [lindex $l 0] [expr {[cy $l] - 0.3}] $b1 [expr {[cy $l] + 0.3}]
+seg pbias dac metal2 $b0 [expr {[cy $l] - 0.3}] $b1 [lindex $line 1]
 set q [port_of $amp pbias]
-seg pbias - metal2 [lindex $q 0] [lindex $line 0] $b1 [lindex $line 1]
-via pbias - via1 {*}$q
+seg pbias amp metal2 [lindex $q 0] [lindex $line 0] $b1 [lindex $line 1]
+via pbias amp via1 {*}$q
 pad metal2 [lindex $q 0] [lindex $q 1] [lindex $q 2] [lindex $line 1]
 lassign [port_of $bias pbias] p0 p1 p2 p3
 draw metal1 $p0 [lindex $line 0] $p2 $p3
-via pbias - via1 [expr {$p0 - 0.1}] {*}[lindex $line 0] [expr {$p2 + 0.1}] [lindex $line 1]
+via pbias bias via1 [expr {$p0 - 0.1}] [lindex $line 0] [expr {$p2 + 0.1}] [lindex $line 1]
 
 # EN
 # A stub from the DAC's en port to the pin, east along the south margin, up east of the
 # op-amp and west into the bias's en port on metal 2.
 lassign [port_of $dac en] e0 e1 e2 e3
-seg en - metal2 $e0 0.0 $e2 $e3
+seg en pin metal2 $e0 0.0 $e2 $e3
 pin en metal2 [list $e0 0.0 $e2 0.5] 9
 lassign $x_en n0 n1
-seg en - metal2 $e0 0.2 $n1 0.8
+seg en bias metal2 $e0 0.2 $n1 0.8
 lassign [port_of $bias en] f0 f1 f2 f3
-seg en - metal2 $n0 0.2 $n1 [expr {[cy [list 0 $f1 0 $f3]] + 0.3}]
+set fy [expr {($f1 + $f3) / 2.0}]
+seg en bias metal2 $n0 0.2 $n1 [expr {$fy + 0.3}]
 draw metal2 $f0 $f1 $bias_east $f3
-seg en - metal2 $bias_east [expr {($f1 + $f3) / 2.0 - 0.3}] $n1 [expr {($f1 + $f3) / 2.0 + 0.3}]
+seg en bias metal2 $bias_east [expr {$fy - 0.3}] $n1 [expr {$fy + 0.3}]
 
 # TRIM
 # Each input runs straight down from the DAC's port to its pin on the south edge.
@@ -374,48 +375,52 @@ set stripe [list [expr {$amp_top - 0.25}] [expr {$bias_bottom + 0.25}]]
 lassign $x_vdd d0 d1
 set q [port_of $amp vdd]
 set spur [list [expr {$bias_west - 1.1}] [expr {$bias_west - 0.3}]]
-seg vdd - metal4 [expr {min([lindex $q 0], [lindex $spur 0])}] [lindex $stripe 0] $d1 [lindex $stripe 1]
-stack vdd - 2 4 $q
-seg vdd - metal4 [lindex $q 0] [lindex $q 1] [lindex $q 2] [lindex $stripe 0]
+seg vdd stripe metal4 [expr {min([lindex $q 0], [lindex $spur 0])}] [lindex $stripe 0] $d1 [lindex $stripe 1]
+stack vdd amp 2 4 $q
+seg vdd amp metal4 [lindex $q 0] [lindex $q 1] [lindex $q 2] [lindex $stripe 0]
 pin vdd metal4 [list [expr {min([lindex $q 0], [lindex $spur 0])}] [lindex $stripe 0] $d1 [lindex $stripe 1]] 10
 
 set l [land_met1 [port_of $bias vdd] $spur]
-stack vdd - 1 4 $l
-seg vdd - metal4 [lindex $spur 0] [lindex $stripe 1] [lindex $spur 1] [lindex $l 3]
+stack vdd bias 1 4 $l
+seg vdd bias metal4 [lindex $spur 0] [lindex $stripe 1] [lindex $spur 1] [lindex $l 3]
 
 set l [land_met1 [port_of $dac vdd] $x_land]
-stack vdd - 1 4 $l
-seg vdd - metal4 [lindex $l 0] [lindex $l 1] $d1 [lindex $l 3]
-seg vdd - metal4 $d0 [lindex $l 1] $d1 [lindex $stripe 1]
+stack vdd dac 1 4 $l
+seg vdd dac metal4 [lindex $l 0] [lindex $l 1] $d1 [lindex $l 3]
+seg vdd dac metal4 $d0 [lindex $l 1] $d1 [lindex $stripe 1]
 
 # VSS
 # One stripe in the gap between the DAC and the op-amp, reached by the DAC's vss bus and the
-# op-amp's vss track; a stripe over the array's west ring that takes the array's vss ring;
-# and one along the north edge over the bias's vss port.
+# op-amp's vss track, and one along the north edge over the bias's vss port. A third climbs
+# from the first to the second over the array's west ring, and takes the ring's vss port.
 set stripe [list [expr {$dac_top - 1.0}] [expr {$dac_top + 1.6}]]
 set q [port_of $amp inp]
-seg vss - metal4 0.0 [lindex $stripe 0] [expr {[lindex $q 0] - 4.0}] [lindex $stripe 1]
+seg vss stripe metal4 0.0 [lindex $stripe 0] [expr {[lindex $q 0] - 4.0}] [lindex $stripe 1]
 pin vss metal4 [list 0.0 [lindex $stripe 0] [expr {[lindex $q 0] - 4.0}] [lindex $stripe 1]] 11
-stack vss - 2 4 [port_of $dac vss]
+stack vss dac 2 4 [port_of $dac vss]
 set q [port_of $amp vss]
-stack vss - 2 4 $q
-seg vss - metal4 [lindex $q 0] [lindex $stripe 1] [lindex $q 2] [lindex $q 3]
+stack vss amp 2 4 $q
+seg vss amp metal4 [lindex $q 0] [lindex $stripe 1] [lindex $q 2] [lindex $q 3]
 
 lassign [port_of $net vss] s0 s1 s2 s3
 set y [cy [list 0 $s1 0 $s3]]
 draw metal1 0.0 [expr {$y - 0.5}] $s2 [expr {$y + 0.5}]
-stack vss - 1 4 [list 0.05 [expr {$y - 0.4}] [expr {$s2 - 0.05}] [expr {$y + 0.4}]]
-seg vss - metal4 0.0 [lindex $stripe 0] 1.5 $macro_top
+stack vss net 1 4 [list 0.05 [expr {$y - 0.4}] [expr {$s2 - 0.05}] [expr {$y + 0.4}]]
+seg vss stripe metal4 0.0 [lindex $stripe 0] 1.5 $macro_top
 
 lassign [port_of $bias vss] s0 s1 s2 s3
 draw metal1 $s0 $s1 $s2 [expr {$bias_top + 0.9}]
-stack vss - 1 4 [list $s0 [expr {$bias_top + 0.1}] $s2 [expr {$bias_top + 0.9}]]
-seg vss - metal4 0.0 [expr {$bias_top - 0.3}] [expr {$s2 + 0.5}] $macro_top
+stack vss bias 1 4 [list $s0 [expr {$bias_top + 0.1}] $s2 [expr {$bias_top + 0.9}]]
+seg vss stripe metal4 0.0 [expr {$bias_top - 0.3}] [expr {$s2 + 0.5}] $macro_top
 
 # WRITE
 set fd [open cocgain.straps w]
-puts $fd "# cocgain.straps, written by layout/cocgain.tcl: the straps and via stacks between the blocks"
-puts $fd "# segment NET BRANCH LAYER LENGTH_UM WIDTH_UM | via NET BRANCH LOWER-UPPER CUTS"
+puts $fd "# cocgain.straps, written by layout/cocgain.tcl: the straps and via stacks drawn between the blocks"
+puts $fd "# One item a line, in drawing order: segment NET BRANCH LAYER LENGTH_UM WIDTH_UM, with the"
+puts $fd "# length along the current, or via NET BRANCH LOWER-UPPER CUTS. BRANCH names a part of the net:"
+puts $fd "# for vout, rb joins R_B's end (the array's vout port) to the op-amp's out port and pin joins"
+puts $fd "# the out port to the vout pin; elsewhere pin, amp, bias, dac and net reach the pin or that"
+puts $fd "# block, stripe is a power stripe, and - is a net's only part."
 puts $fd [join $record "\n"]
 close $fd
 puts [format "cocgain: %.3f x %.3f um, %.0f um2" $macro_east $macro_top [expr {$macro_east * $macro_top}]]
