@@ -23,6 +23,38 @@ LAYERS = [
 ]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 LONG_SIDE_PX = 1400
+# The whole macro's GDS lies in build/gds. Its picture names only its pins, the labels of its
+# own cell, drawn as letters this high (um) outside its edges; the blocks' labels would cover
+# one another. PIN_LAYER holds the letters and is never written out.
+MACROS = {"cocgain": 3.0}
+PIN_LAYER = (255, 5)
+
+
+def pin_labels(layout, top, size):
+    """Writes the top cell's labels as polygons on PIN_LAYER, in letters size um high. A label
+    on the macro's edge is written outwards from it, upwards on the south and north edges."""
+    box = top.bbox()
+    edge = 0.02 * max(box.width(), box.height())
+    labels = [shape.text for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()]
+    font = db.TextGenerator.default_generator()
+    pins = layout.layer(*PIN_LAYER)
+    for label in labels:
+        glyphs = font.text(label.string, layout.dbu, size / font.dheight())
+        extent = glyphs.bbox()
+        x, y = label.x, label.y
+        west, east = x - box.left < edge, box.right - x < edge
+        south = not (west or east) and y - box.bottom < edge
+        north = not (west or east) and box.top - y < edge
+        # the label's anchor, in the glyphs' frame: the end of the line on the south and west
+        # edges, its start elsewhere, half a letter off the edge
+        dx = extent.right if (south or west) else extent.left
+        dy = extent.center().y if (south or north or west or east) else extent.bottom
+        gap = int(0.5 * size / layout.dbu) * (-1 if (south or west) else 1)
+        move = db.ICplxTrans(1.0, 0.0, False, -dx + (gap if not (south or north) else 0), -dy)
+        turn = db.ICplxTrans(1.0, 90.0 if (south or north) else 0.0, False,
+                             x, y + (gap if (south or north) else 0))
+        top.shapes(pins).insert(glyphs.transformed(turn * move))
 
 
 def main() -> int:
@@ -31,7 +63,7 @@ def main() -> int:
         return 2
     cell = sys.argv[1]
     root = Path(__file__).resolve().parent.parent
-    gds = root / "build" / "layout" / f"{cell}.gds"
+    gds = root / "build" / ("gds" if cell in MACROS else "layout") / f"{cell}.gds"
     png = root / "doc" / f"{cell}_layout.png"
     if not gds.is_file():
         print(f"no layout at {gds}", file=sys.stderr)
@@ -62,13 +94,18 @@ def main() -> int:
         props.dither_pattern = dither
         props.width = 1
         view.insert_layer(view.end_layers(), props)
-    for layer, datatype in LABEL_LAYERS:
+    if cell in MACROS:
+        pin_labels(layout, top, MACROS[cell])
+    for layer, datatype in [PIN_LAYER] if cell in MACROS else LABEL_LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.frame_color = 0x000000
+        props.fill_color = 0x000000
+        props.dither_pattern = 0
         view.insert_layer(view.end_layers(), props)
 
-    box = top.dbbox().enlarged(3.0, 3.0)
+    # room for the pin names written outwards from the macro's edges
+    box = top.dbbox().enlarged(3.0 + 5.0 * MACROS.get(cell, 0.0), 3.0 + 5.0 * MACROS.get(cell, 0.0))
     scale = LONG_SIDE_PX / max(box.width(), box.height())
     width = max(int(box.width() * scale), 64)
     height = max(int(box.height() * scale), 64)
