@@ -5,14 +5,15 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout model records sigma datasheet pictures clean
+.PHONY: all signoff test unit sim deps layout extract wires dip model records sigma datasheet pictures clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-unit:
+# The view checks read the LEF that the top level's script writes
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 # Each leaf script writes its cell, the generated device cells and the GDS into build/layout.
@@ -44,6 +45,24 @@ sigma: layout
 	signoff sim $(CONFIG) montecarlo --corner tt --samples $(SIGMA_SAMPLES) --at vdd=1.62
 	mkdir -p build/records
 	$(PYTHON) benches/sigma_ratio.py build/signoff/cocgain.sim.montecarlo/spec/montecarlo | tee build/records/sigma_ratio.txt
+
+# The wire loads that the benches use, written into design/cocgain_wired.spice from the drawn top
+# level: its extraction less each block's own, and the straps that its script records
+extract: layout
+	signoff extract signoff/cocgain_top.toml cocgain
+	for block in bias opamp trimdac rnet; do \
+		signoff extract signoff/cocgain_$$block.toml cocgain_$$block || exit 1; \
+	done
+
+wires: extract
+	$(PYTHON) design/make_wires.py
+
+# Recovery after supply dips at the four corners, a datasheet figure with no row
+DIP_CORNERS := tt ss_cold ff_hot sf_cold
+dip: layout
+	for corner in $(DIP_CORNERS); do \
+		signoff sim $(CONFIG) supply_dip --corner $$corner --out build/records/dip/$$corner || exit 1; \
+	done
 
 # The datasheet's plots in doc/, from the last sign-off run and the model records. Run
 # make signoff and make records first.

@@ -119,9 +119,9 @@ def top_level():
     for name in INPUT_WIRES + FEEDBACK_WIRES + OUTPUT_WIRES:
         if name not in resistors:
             raise FitError(f"{TOP} has no {name}")
-    wire = [line for line in body if line.split()[0].upper() == "RWINN"]
-    if wire != ["RWINN inn_tap inn 2"]:
-        raise FitError(f"the inn wire in {TOP} is not 'RWINN inn_tap inn 2': {wire}")
+    wire = [line.split()[1:3] for line in body if line.split()[0].upper() == "RWINN"]
+    if wire != [["inn_tap", "inn"]]:
+        raise FitError(f"the inn wire in {TOP} is not one RWINN from inn_tap to inn: {wire}")
     body = [line for line in body if line.split()[0].upper() != "RWINN"]
     return "\n".join(body), resistors
 

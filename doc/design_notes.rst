@@ -108,8 +108,8 @@ Power-down
   nbias to vss is the dead state that the start-up detector answers, so with the old inverter
   start would stay high and XMS would sink its 6 to 8 uA from pbias against the pull-up for as
   long as en stayed low. This was not simulated. The inverter after the detector is a NOR of
-  running and en_b instead (XM7 and XM7B in series, XM8 and XM8B in parallel). With en low, start is held at vss by XM8B, running is pulled to vss by XM5
-  with nothing against it, and no device of the branch is overdriven. The edge of en that
+  running and en_b instead (XM7 and XM7B in series, XM8 and XM8B in parallel). With en low,
+  start is held at vss by XM8B and no device of the branch is overdriven. The edge of en that
   releases pbias fires the kick, so every wake-up starts the reference the way a power-up does.
 - **The output sinks on leakage.** With only pbias off, XM6 could still sink from out. The DAC's
   XHOLD now holds outb at vss while en is low, so the output stage is off on both sides and vout
@@ -130,9 +130,63 @@ Power-down
   gate voltage, two 20 um fingers about 3.5% more), so the op-amp's tail would have carried
   about 9% less than designed. XM3, XM4 and XM6 are now drawn with 20 um fingers too, and the
   bias bench's replica unit with two. The extracted unit current reads 3.47 to 6.69 uA, within
-  0.2% of the schematic with a single 40 um replica. The schematic still writes XM3 and XM4 as
-  single devices, so a schematic run of the same bench reads 2 to 2.6% higher than the
-  extracted one.
+  0.2% of the schematic with a single 40 um replica.
+- **Schematic not the drawn bias (review finding R11).** The schematic wrote XM3 and XM4 as
+  single 40 um devices, so a schematic run of the bias bench read 2 to 2.6% above the extracted
+  one. Every fingered device of the bias is now written with its drawn fingers (``nf=2`` for
+  XM1, XM2A to XM2D, XM3, XM4 and XMP4, ``nf=4`` for XM6), which gives the model the same bin.
+  ``signoff sim`` of the bias bench, unit current in uA:
+
+  ========  =========  ===========  =========
+  Corner    Extracted  Schematic    Schematic
+                       before       now
+  ========  =========  ===========  =========
+  tt        4.879      4.987        4.879
+  ss_cold   3.472      3.564        3.468
+  ff_hot    6.688                   6.693
+  sf_cold   4.788                   4.768
+  ========  =========  ===========  =========
+
+- **A short en pulse left the reference without its kick (review finding R9).** An en-low pulse
+  of a few tens of ns lifted pbias only partway (0.44 V to about 0.7 V at ss_cold) while XPD
+  drained nbias to about 0.1 V. XM6 still saw more than 0.9 V of gate drive and held running
+  high, so start never rose and the core regenerated from a few nA against the 4 pF on pbias.
+  On the schematic at ss_cold the wake-up bench read 8.8 us after 20 ns and never settled within
+  its 60 us after 60 ns (the review measured 100 us). Two changes, each tried on the schematic
+  by the wake-up deck at the four corners for pulses of 5 ns to 100 us:
+
+  1. XMR (W = 1, L = 0.5), gated by en_b, pulls running to vss whenever en is low. Every rising
+     edge of en then finds running low and fires the kick, and XM11 holds it until XM6 carries
+     more than the kick current. The worst wake-up became 6.57 us (1 us pulse, ss_cold), but a
+     20 ns pulse on the extracted bias still took 8.26 us at ss_cold. XPD drained the gates on
+     nbias in about 20 ns while pbias had barely moved, and the kick ended after 70 ns because
+     pbias was still near its running level.
+  2. XPD is removed. With running held low by XMR and pbias at vdd, XM5 holds nbias at vss, so
+     power-down still turns the core off, and a short pulse leaves nbias nearly where it was.
+     XMR is drawn in XPD's place. With the leaf blocks extracted, the wake-up reads 1.84 to
+     6.70 us over 5 ns to 600 ns at the four corners (a scan outside CI), and the sign-off's
+     rows hold 20, 60 and 200 ns as well as 1 us and 1 ms.
+
+  The kick current with en low stays at leakage, at most 7.3e-4 nA (ff_hot), and is held by the
+  row ``wakeup_kick``. The powerdown bench is unchanged (0.45 nA of supply current at ff_hot).
+  Nodes of the bias for a 60 ns pulse at ss_cold, all leaf blocks extracted, times from en
+  rising (``signoff sim`` of the wake-up bench):
+
+  ========  =====  ======  ======  =======  ======  =====
+  Time us   en     pbias   nbias   running  start   vout
+  ========  =====  ======  ======  =======  ======  =====
+  -0.061    1.62   0.435   0.625   1.620    0.000   0.904
+  -0.051    0      0.460   0.624   0.010    0.000   0.886
+  -0.002    0      0.636   0.592   0.001    0.000   0.744
+  0.019     1.62   0.626   0.580   0.030    1.617   0.735
+  0.146     1.62   0.551   0.552   0.035    1.620   0.734
+  0.441     1.62   0.446   0.604   0.617    1.623   1.390
+  0.946     1.62   0.436   0.624   1.620    0.000   0.932
+  1.993     1.62   0.435   0.625   1.620    0.000   0.904
+  ========  =====  ======  ======  =======  ======  =====
+
+  The output settles within 0.22 mV 2.36 us after en rises. The plot ``cocgain_short_pulse.png``
+  shows the same run from the sign-off.
 
 Bias reference layout
 ---------------------

@@ -283,3 +283,45 @@ are not built yet (the x4 and x9 macros, parallel CI and the drawn top level), a
        decoupling MIMs. The top level's keep-outs and the LEF's obstructions come with the drawn
        top level.
      - Not built yet: LVS of the whole macro (``macro_top`` in ``signoff/pending``).
+
+Review of the third landed design
+---------------------------------
+
+The landed design, every leaf block extracted and the power-down pin in, was driven through mode
+changes that its own benches did not make: en low for 5 ns to 600 ns while the macro runs, and
+supply dips, at ss_cold, sf_cold, tt and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - An en-low pulse of about 20 to 150 ns at the cold corners lifts pbias only to 0.6 to
+       0.7 V while nbias drains, XM6 holds running high and start never rises. vout returns
+       within 0.22 mV after 100.3 us (60 ns, ss_cold), against the wake-up row's 10 us.
+     - high
+     - XMR pulls running to vss whenever en is low, so every rising edge of en fires the kick.
+       The fast nbias pull-down XPD is removed, because it drained nbias within 20 ns while
+       pbias had barely moved. XM5 holds nbias at vss in power-down instead.
+     - Rows ``wakeup_short`` (en low for 20, 60 and 200 ns) and ``wakeup_kick`` (kick current
+       with en low at every pulse length) beside ``wakeup``, at every corner on the extracted
+       bias. The waveforms of a 60 ns pulse at ss_cold are in the design notes.
+   * - R10
+     - A dip of vdd to 0.6 vdd for 2 us at ss_cold took 10.5 us for vout to return within
+       0.22 mV, and no figure of the datasheet gave it.
+     - low
+     - The datasheet gives the recovery after three dips (0.6 vdd for 2 us and 200 ns, 0.4 vdd
+       for 100 ns), with no row.
+     - ``benches/supply_dip.sp``, run by the sign-off at every corner without a row. Its figures
+       are in the datasheet.
+   * - R11
+     - XM3 and XM4 were written as single 40 um devices where the layout has two 20 um fingers,
+       so a schematic run of the bias bench read 2% above the extracted one.
+     - low
+     - Every fingered device of the bias schematic carries its drawn ``nf``.
+     - The bias bench on the schematic and extracted, both figures in the design notes.

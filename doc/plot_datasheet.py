@@ -21,6 +21,12 @@ WAKEUP_TAIL_S = 60e-6  # the bench runs this long after en rises
 WAKEUP_SPAN_US = (-2.0, 14.0)
 WAKEUP_COLUMNS = ["time", "v(en)", "v(vout)", "v(xdut.xcore.pbias)", "v(xdut.xcore.xbias.nbias)",
                   "v(xdut.xcore.xbias.running)", "v(xdut.xcore.xbias.start)"]
+SHORT_PULSE_CORNER = "ss_cold"
+SHORT_PULSE_CASE = "low_s_6e-08_powerup_0"
+SHORT_PULSE_S = 60e-9
+SUPPLY_DIP_STOP_S = 240e-6
+SUPPLY_DIP_WINDOW_S = (36e-6, 58e-6)  # the first dip, 0.6 vdd for 2 us from 40 us
+SUPPLY_DIP_BACK_S = 42.2e-6  # the end of its rising edge
 DISTORTION_HARMONICS = 10
 DISTORTION_LIMIT_DB = -74
 GAIN_NOMINAL = 16.0
@@ -382,6 +388,66 @@ def plot_wakeup(spec, records, out):
     return save(chart, out, "wakeup")
 
 
+def plot_short_pulse(spec, records, out):
+    values = read_values(spec)
+    run = spec / "wakeup" / f"{SHORT_PULSE_CORNER}_{SHORT_PULSE_CASE}"
+    path = run / "wakeup.dat"
+    data = read_wrdata(path, WAKEUP_COLUMNS, (0, None), start_within=1e-9)
+    end = data["time"][-1]
+    level = 0.5 * data["v(en)"].max()
+    below = data["v(en)"] < level
+    falls = np.flatnonzero(below[1:] & ~below[:-1]) + 1
+    if len(falls) != 1:
+        raise DataError(f"{path}: en falls {len(falls)} times, expected once")
+    fall = crossing(data["time"][falls[0] - 1:falls[0] + 1], data["v(en)"][falls[0] - 1:falls[0] + 1], level)
+    if not math.isclose(end - fall, SHORT_PULSE_S + WAKEUP_TAIL_S, rel_tol=1e-3):
+        raise DataError(f"{path}: en does not fall {(SHORT_PULSE_S + WAKEUP_TAIL_S) * 1e6:g} us before the end")
+    where = f"{SHORT_PULSE_CORNER} {SHORT_PULSE_CASE.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
+    settle = recorded(values, spec, "wakeup_short", where, "us")
+
+    time_us = (data["time"] - fall) * 1e6
+    chart, (nodes, output) = new_chart(2)
+    for name, label in [("v(en)", "en"), ("v(xdut.xcore.xbias.running)", "running"),
+                        ("v(xdut.xcore.xbias.start)", "start"), ("v(xdut.xcore.pbias)", "pbias"),
+                        ("v(xdut.xcore.xbias.nbias)", "nbias")]:
+        nodes.plot(time_us, data[name], label=label)
+    output.plot(time_us, data["v(vout)"], color="black")
+    settled = SHORT_PULSE_S * 1e6 + settle
+    output.plot(settled, np.interp(settled, time_us, data["v(vout)"]), "v", color="black",
+                label=f"within 0.22 mV, {settle:.2f} us after en rises")
+    nodes.set_ylabel("V")
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("Time from en falling (us)")
+    output.set_xlim(-0.2, 4.0)
+    nodes.set_title(f"Bias after a {SHORT_PULSE_S * 1e9:g} ns en-low pulse, {legend_label(SHORT_PULSE_CORNER, run)}")
+    nodes.legend(fontsize=7, loc="center right")
+    output.legend(fontsize=7, loc="upper right")
+    for axes in (nodes, output):
+        axes.grid(True, alpha=0.3)
+    return save(chart, out, "short_pulse")
+
+
+def plot_supply_dip(spec, records, out):
+    curves = {}
+    for corner in CORNERS:
+        run = records / "dip" / corner / "spec" / "supply_dip" / corner
+        if not run.is_dir():
+            raise DataError(f"{run}: missing (make dip writes it)")
+        path = run / "supply_dip.dat"
+        data = read_wrdata(path, ["time", "v(vdd)", "v(vout)"], (0, SUPPLY_DIP_STOP_S))
+        figure = log_figure(run / "run.log", "dip_2us_us")
+        curves[corner] = (legend_label(corner, run), data, figure)
+    start, stop = SUPPLY_DIP_WINDOW_S
+    traces = {}
+    for corner, (label, data, figure) in curves.items():
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        time_us = (data["time"][inside] - SUPPLY_DIP_BACK_S) * 1e6
+        traces[corner] = (label, time_us, data["v(vdd)"][inside], data["v(vout)"][inside], figure)
+    chart = drive_and_output(traces, "vdd (V)", "within 0.22 mV", "Time from the supply's return (us)",
+                             "Recovery after a dip to 0.6 vdd for 2 us", (-3.0, 14.0))
+    return save(chart, out, "supply_dip")
+
+
 def plot_distortion(spec, records, out):
     values = read_values(spec)
     levels = {}
@@ -553,6 +619,8 @@ PLOTS = {
     "noise": plot_noise,
     "startup": plot_startup,
     "wakeup": plot_wakeup,
+    "short_pulse": plot_short_pulse,
+    "supply_dip": plot_supply_dip,
     "distortion": plot_distortion,
     "montecarlo": plot_montecarlo,
     "offset_trim": plot_offset_trim,

@@ -164,7 +164,8 @@ def test_top_level_of_the_design():
 
 @pytest.mark.parametrize("old, new", [
     ("RBUSB array_vout net_vout", "* RBUSB array_vout net_vout"),
-    ("RWINN inn_tap inn 2", "RWINN inn_tap inn 3"),
+    ("RWINN inn_tap inn ", "RWINN inn_tap vcm "),
+    ("RWINN inn_tap inn ", "RWINN inn inn_tap "),
     (".ends cocgain\n", ".ends\n"),
 ])
 def test_top_level_garbled(tmp_path, monkeypatch, old, new):
