@@ -12,8 +12,8 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-# The view checks read the LEF that the top level's script writes
-unit: layout
+# The view checks read the macro's LEF, and the wire check its extraction
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # Each leaf script writes its cell, the generated device cells and the GDS into build/layout.

@@ -1,3 +1,4 @@
+* Written by design/make_wires.py from the drawn top level (make wires); do not edit
 * cocgain: x16 inverting amplifier as the benches see it, the blocks with the wires between them
 .subckt cocgain vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss
 XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn cocgain_core
@@ -10,8 +11,8 @@ RBUSB array_vout net_vout 5.6
 
 * Wire from the array's R_A / R_B junction to the op-amp input. The loop-gain bench breaks
 * the loop here, and the Monte Carlo bench swaps the network, so both stay outside the core.
-RWINN inn_tap inn 2
-CWTAP inn_tap vss 20f
+RWINN inn_tap inn 10.05
+CWTAP inn_tap vss 11.1f
 .ends cocgain
 
 .subckt cocgain_core vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn
@@ -20,18 +21,16 @@ XAMP inp inn out outa outb pbias vdd vss cocgain_opamp
 XDAC trim4 trim3 trim2 trim1 trim0 en outa outb inp pbias vdd vss cocgain_trimdac
 
 * WIRE LOADS
-* Estimates for the wires between blocks until the top level is drawn. The op-amp and the array
-* are extracted, so their own wiring is not counted here. Bus resistance in series with R_A
-* counts straight against the gain: 60 um of 2 um met1 plus the via stack to the array is
-* about 4 Ohm.
-RWVIN vin net_vin 4
-RWFB out net_vout 3
-RWOUT out vout 1
-RWCM vcm inp 2
-CWVIN vin vss 60f
-CWINP inp vss 25f
-CWOUT out vss 80f
-CWOUTA outa vss 15f
-CWOUTB outb vss 15f
-CWPB pbias vss 40f
+* Strap resistance from the top level's geometry and capacitance from its extraction. R_B's end
+* meets the op-amp's out at the output device, so RWOUT lies outside the loop.
+RWVIN vin net_vin 0.58
+RWFB out net_vout 5.31
+RWOUT out vout 2.31
+RWCM vcm inp 16.81
+CWVIN vin vss 1.9f
+CWINP inp vss 17.7f
+CWOUT out vss 25.3f
+CWOUTA outa vss 26.0f
+CWOUTB outb vss 30.9f
+CWPB pbias vss 43.8f
 .ends cocgain_core

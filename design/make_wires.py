@@ -169,15 +169,17 @@ def femtofarads(value):
 def netlist():
     resistance = strap_resistance()
     capacitance = top_wiring_capacitance()
-    needed = {"vin": "vin", "feedback": "vout_feedback", "output": "vout_pin", "vcm": "vcm", "inn": "inn"}
-    missing = [path for path in needed.values() if path not in resistance]
+    # Each wire of the benches' netlist is the series chain of these branches
+    chains = {"vin": ["vin/pin"], "feedback": ["vout/rb"], "output": ["vout/pin"],
+              "vcm": ["vcm/pin", "vcm/amp"], "inn": ["inn/-"]}
+    missing = [path for chain in chains.values() for path in chain if path not in resistance]
     if missing:
         raise WireError(f"{STRAPS}: no straps recorded for {', '.join(missing)}")
     nets = ["vin", "vcm", "vout", "inn", "outa", "outb", "pbias"]
     absent = [net for net in nets if net not in capacitance]
     if absent:
         raise WireError(f"{EXTRACTED / 'cocgain.spice'}: no capacitance on {', '.join(absent)}")
-    values = {key: ohms(resistance[path]) for key, path in needed.items()}
+    values = {key: ohms(sum(resistance[path] for path in chain)) for key, chain in chains.items()}
     values.update({f"c_{net}": femtofarads(capacitance[net]) for net in nets})
     return TEMPLATE.format(bus_vin=ARRAY_BUS_VIN, bus_vout=ARRAY_BUS_VOUT, **values)
 
