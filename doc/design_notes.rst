@@ -262,6 +262,62 @@ Array layout
   0.62 Ohm is 0.013% of R_A, against a wiring budget of 9 Ohm. At the technology file's high
   values the sums are 0.93 and 10.4 Ohm. The top level carries 0.62 and 5.6 Ohm.
 
+Top level layout
+----------------
+
+``layout/cocgain.tcl`` places the four drawn blocks and straps them on metal 2 to 4. The array
+stands upside down on the west edge, so that vin enters at its foot and its vsum and vout ports
+face the op-amp. The DAC runs along the south edge with its trim and en ports on that edge, the
+op-amp sits above it, raised until its out port is level with the array's vout port, and the
+bias sits upside down over the op-amp's east half. The macro is 242.14 x 237.89 um
+(57603 um2).
+
+- **Series resistance to R_A.** From the vin pin, 21.2 um of 3 um metal 3 (0.33 Ohm) and 14
+  via2 cuts onto the array's vin port (0.24 Ohm) give 0.58 Ohm, and the array's own bus adds
+  0.62 Ohm (see Array layout), 1.2 Ohm in all against a budget of 9 Ohm. The kit's sheet and cut
+  resistances are those of the Array layout note. ``design/make_wires.py`` sums every recorded
+  strap in the same way:
+
+  ====================  ======  ==========================================================
+  Wire                  Ohm     Straps (``build/layout/cocgain.straps``)
+  ====================  ======  ==========================================================
+  vin pin to array      0.58    metal 3, 21.2 x 3.0 um, 14 via2 cuts
+  R_B's end to out      5.31    10 via2 and 10 via3 cuts, metal 4 155.9 x 2.0 um, 4 via3
+  out to vout pin       2.31    4 via3 cuts, metal 4 44 um at 1 to 2 um, 15 via3, metal 3
+  vcm pin to inp        16.81   metal 3 and 4 at 0.5 to 0.8 um, 2-cut via stacks
+  inn                   10.05   metal 3 97 um x 0.6 um, carries only the pair's gate current
+  ====================  ======  ==========================================================
+
+- **Added capacitance.** The whole macro is extracted, and each block alone. A net's added
+  wiring is its capacitance in the macro less what the blocks carry on the ports that it joins
+  (coupling counted on both of its nets). inn gains 11.1 fF (budget 50 fF). The other nets gain
+  1.9 fF (vin), 17.7 fF (vcm), 25.3 fF (vout), 26.0 and 30.9 fF (outa, outb) and 43.8 fF
+  (pbias).
+- **Feedback tap.** R_B's strap and the vout pin's strap each have their own via3 cuts on the
+  op-amp's out port, on its lower and upper halves. The pin branch's 2.3 Ohm then lies outside
+  the loop, in series with the ADC's 500 Ohm.
+- **MIM keep-outs.** Every metal 3 and metal 4 shape of the top level keeps the kit's capm
+  spacing from the footprints of Cc and the bias's two decoupling capacitors, which the script
+  reads from the blocks' .mag files. It stops with an error where a strap would come closer.
+- **inp under Cc.** The op-amp's inp port lies partly under Cc's bottom plate, so no metal 3
+  can land on it. vcm climbs on metal 4 beside the out riser and drops to a metal 2 stub that
+  reaches inp from below Cc.
+- **Device cells rewritten off grid.** ``writeall force`` rewrote the leaf blocks' generated
+  device cells that had not been read yet without their fine grid, rounding them to 0.01 um,
+  and DRC failed inside the blocks. The script expands the whole macro before it writes, and the
+  rewritten leaf cells then equal the leaf scripts' own output.
+- **Thin ports.** Several leaf ports are 0.23 um strips of metal 1, too narrow for a via (the
+  bias's vdd and vss, the DAC's vdd, pbias and vcm, the array's vss). The script carries each one
+  out to a landing beside its block.
+
+Gain before and after the drawn wiring
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The estimates that the benches used before (4 Ohm in series with R_A, 3 Ohm from out to R_B's
+end) are now 0.58 and 5.31 Ohm. With R_A and the pad at about 4980 Ohm and R_B with its pad
+segment at about 80.0 kOhm, the gain should rise by 3.42 / 4980 + 2.31 / 80000, about 0.072%,
+or 0.012 V/V. The figures of both runs are in the verification notes.
+
 Comparison network layout
 -------------------------
 

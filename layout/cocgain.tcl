@@ -1,8 +1,3 @@
-# cocgain, the whole macro: the four drawn blocks and straight straps on metal 2 to metal 4.
-# Runs in build/layout after the leaf scripts. Every coordinate that touches a block comes from
-# that block's bounding box, its port labels and its MIM footprints as built, so a block's
-# inside can change as long as its outline and ports stay.
-
 proc um {value} { format %.3fum $value }
 
 proc draw {layer x0 y0 x1 y1} {
@@ -11,8 +6,9 @@ proc draw {layer x0 y0 x1 y1} {
 }
 
 # BLOCKS
-# A block's bounding box comes from Magic; its ports (labels with a port index) and the
-# footprints of its cap_mim_m3_1 instances come from the text of its .mag, in um.
+# Every coordinate that touches a block is taken from the block as built, so that its inside
+# can change without an edit here. The bounding box comes from Magic, the ports (labels with a
+# port index) and the cap_mim_m3_1 footprints from the text of its .mag, in um.
 proc read_block {cell} {
     load $cell
     select top cell
@@ -151,10 +147,21 @@ proc stack {net branch a b r} {
     for {set level $a} {$level < $b} {incr level} { via $net $branch via$level {*}$r }
 }
 
+# Direction and use go into the LEF, so that a chip's flow sees the supply pins as such
+set pin_kinds {
+    vin {input analog} vcm {input analog} vout {output analog}
+    trim4 {input signal} trim3 {input signal} trim2 {input signal} trim1 {input signal}
+    trim0 {input signal} en {input signal} vdd {inout power} vss {inout ground}
+}
+
 proc pin {name layer r index} {
+    global pin_kinds
+    lassign [dict get $pin_kinds $name] direction use
     box values [um [lindex $r 0]] [um [lindex $r 1]] [um [lindex $r 2]] [um [lindex $r 3]]
     label $name c $layer
     port make $index
+    port class $direction
+    port use $use
 }
 
 # READ THE BLOCKS
