@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from deck_currents import logical_lines  # noqa: E402
 TOP = ROOT / "design" / "cocgain.spice"
 WIRED = ROOT / "design" / "cocgain_wired.spice"
 STRAPS = ROOT / "build" / "layout" / "cocgain.straps"
@@ -25,16 +27,6 @@ ARRAY_BUS_VOUT = 5.6
 
 class WireError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line.split("$")[0].strip() for line in lines]
 
 
 def subcircuits(text):

@@ -199,8 +199,37 @@ We therefore specify a minimum sampling time of 1.1 us for a 12-bit conversion, 
 17 ns at ff_hot, the slowest corner for this figure. This is a
 figure of the project's own, with no limit in the specification.
 
-Area
-----
+Layout and pins
+---------------
+
+The macro is 242.14 um wide and 237.89 um tall (57603 um2, ``cocgain.area_um2`` of ``signoff run
+signoff/cocgain_top.toml``), with its origin at the south-west corner. The pins lie on its
+edges, and the supply pins are metal 4 stripes that a chip's power grid reaches from above:
+
+======  =====  ============================  ==========================================
+Pin     Layer  Rectangle (um)                Edge
+======  =====  ============================  ==========================================
+vin     met3   0.000 0.000 20.165 3.000      west, at the south-west corner
+vcm     met3   224.840 0.000 225.640 54.420  south
+vout    met3   239.640 159.005 242.140       east
+               161.005
+trim4   met2   136.895 0.000 137.155 2.115   south
+trim3   met2   140.755 0.000 141.015 2.115   south
+trim2   met2   144.615 0.000 144.875 2.115   south
+trim1   met2   148.475 0.000 148.735 2.115   south
+trim0   met2   152.335 0.000 152.595 2.115   south
+en      met2   156.195 0.000 156.455 2.115   south
+vdd     met4   123.410 177.355 242.040       stripe to the east edge, between the op-amp
+               179.355                       and the bias
+vss     met4   0.000 69.000 197.410 71.600   stripe from the west edge, above the DAC
+======  =====  ============================  ==========================================
+
+The rectangles are those of the LEF. The MIM capacitors of the op-amp (Cc) and of the bias
+(decoupling) carry their plates on metal 3 and metal 4, so no metal 3 or metal 4 of the chip may
+cross the macro outside its pins. The LEF covers the whole macro with obstructions on metal 1 to
+metal 4 outside the pins. Metal 5 is free.
+
+.. image:: cocgain_layout.png
 
 =====================  ==========  =============  ==========================================
 Block                  Area (um2)  Outline (um)   Source
@@ -209,13 +238,34 @@ cocgain_opamp          19956       189 x 104      drawn, ``cocgain_opamp.area_um
 cocgain_trimdac        12056       174.7 x 69.0   drawn, ``cocgain_trimdac.area_um2``
 cocgain_rnet           8452        45.2 x 187.0   drawn, ``cocgain_rnet.area_um2``
 cocgain_bias           6343        110.3 x 57.5   drawn, ``cocgain_bias.area_um2``
-Total                  46807                      before top-level wiring, which is not drawn
+Blocks                 46807
+cocgain                57603       242.14 x      drawn, ``cocgain.area_um2``, with the straps
+                                   237.89
 =====================  ==========  =============  ==========================================
 
 The comparison network ``cocgain_rnet_series16`` (7859 um2) is drawn for the Monte Carlo bench
-only and is not part of the macro. The bias block's decoupling capacitors sit over its devices,
-and all of its metal 3 and metal 4 lies inside their footprint, so that the top level can run
-its metal 3 and metal 4 everywhere else.
+only and is not part of the macro.
+
+Views
+-----
+
+=======================  ======================================================================
+View                     Source and build
+=======================  ======================================================================
+GDS                      ``build/gds/cocgain.gds``, written by ``layout/cocgain.tcl`` (``make layout``)
+LEF                      ``build/lef/cocgain.lef``, CLASS BLOCK, pins with direction and use,
+                         obstructions on metal 1 to 4, from Magic's ``lef write -hide``
+Verilog                  ``verilog/cocgain.v``, a blackbox with vdd and vss under
+                         ``USE_POWER_PINS``, ports in the LEF's order
+SPICE (LVS)              ``design/cocgain.spice`` with the four block netlists
+SPICE (with wire loads)  ``design/cocgain_wired.spice``, the blocks with the drawn top level's
+                         strap resistance and wiring capacitance
+Model                    ``model/cocgain.va``, Verilog-A, see Model
+=======================  ======================================================================
+
+The GDS and LEF are build outputs and are not kept in the repository. The unit tests read the
+Verilog view with Icarus Verilog and Yosys, with and without ``USE_POWER_PINS``, and compare its
+ports with the LEF's and the netlist's.
 
 .. image:: cocgain_opamp_layout.png
 
@@ -266,8 +316,6 @@ start-up or wake-up. The model's supply rejection against frequency at tt (``mak
 Not covered
 -----------
 
-- The top level is not drawn, so the wires between blocks are estimates, and the macro has no
-  GDS, LEF or Verilog view of its own yet.
 - The 1 MHz supply rejection stretch row is missed: 15.7 dB at sf_cold and 17.6 to 18.2 dB at
   the other corners, against 20 dB, after three recorded attempts.
 - cocgain has no logic. The trim code and en are static pins, and the inverters that drive the

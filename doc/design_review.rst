@@ -201,9 +201,9 @@ Review of the second landed design and of the plan's extension
 --------------------------------------------------------------
 
 R6 to R8 come from measurements of the second landed design outside its own benches. E1 to E5
-come from a reading of the extended plan, with no simulation. E2, E4 and E5 concern parts that
-are not built yet (the x4 and x9 macros, parallel CI and the drawn top level), and stand in
-``signoff/pending`` until they are.
+come from a reading of the extended plan, with no simulation. E2 and E4 concern parts that are
+not built yet (the x4 and x9 macros, and parallel CI), and stand in ``signoff/pending`` until
+they are.
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +280,11 @@ are not built yet (the x4 and x9 macros, parallel CI and the drawn top level), a
        the compensation node.
      - high
      - The bias block keeps all of its own metal 3 and metal 4 inside the footprint of its
-       decoupling MIMs. The top level's keep-outs and the LEF's obstructions come with the drawn
-       top level.
-     - Not built yet: LVS of the whole macro (``macro_top`` in ``signoff/pending``).
+       decoupling MIMs. ``layout/cocgain.tcl`` reads every MIM footprint from the built blocks
+       and stops with an error where its metal 3 or metal 4 would come within the kit's capm
+       spacing of one. The stripes run beside them, and the LEF covers them as obstructions.
+     - LVS of the whole macro against design/cocgain.spice, and the lef check, in ``signoff run
+       signoff/cocgain_top.toml``.
 
 Review of the third landed design
 ---------------------------------

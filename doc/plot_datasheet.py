@@ -434,7 +434,7 @@ def plot_supply_dip(spec, records, out):
         if not run.is_dir():
             raise DataError(f"{run}: missing (make dip writes it)")
         path = run / "supply_dip.dat"
-        data = read_wrdata(path, ["time", "v(vdd)", "v(vout)"], (0, SUPPLY_DIP_STOP_S))
+        data = read_wrdata(path, ["time", "v(vdd)", "v(vout)"], (0, SUPPLY_DIP_STOP_S), start_within=1e-9)
         figure = log_figure(run / "run.log", "dip_2us_us")
         curves[corner] = (legend_label(corner, run), data, figure)
     start, stop = SUPPLY_DIP_WINDOW_S

@@ -38,8 +38,9 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Block | File | Contents |
 |---|---|---|
-| cocgain | design/cocgain.spice | top level, wiring and estimated wire loads only |
-| cocgain_bias | design/cocgain_bias.spice, layout/cocgain_bias.tcl | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, start-up branch gated by en, power-down pull-up and pull-down; drawn |
+| cocgain | design/cocgain.spice, layout/cocgain.tcl, verilog/cocgain.v | top level: the four blocks and their connections, drawn with straight straps on metal 2 to 4; LEF and Verilog blackbox views |
+| (benches' view) | design/cocgain_wired.spice | the macro with the wire loads of the drawn top level, written by design/make_wires.py |
+| cocgain_bias | design/cocgain_bias.spice, layout/cocgain_bias.tcl | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, start-up branch gated by en, power-down pull-up and detector reset; drawn |
 | cocgain_opamp | design/cocgain_opamp.spice, layout/cocgain_opamp.tcl | two-stage Miller op-amp, pfet_01v8_lvt pair in common-centroid with its n-well on the tail; drawn |
 | cocgain_trimdac | design/cocgain_trimdac.spice, layout/cocgain_trimdac.tcl | 5-bit binary current DAC on the load nodes, unit current from a tail replica, 31 sink units in common centroid, and the switch that holds outb at vss with en low; drawn |
 | cocgain_rnet | design/cocgain_rnet.spice, layout/cocgain_rnet.tcl | eight res_high_po_2p85 units (about 19.5 kOhm each) in one row D A B B A A B B A D; drawn |
@@ -47,16 +48,20 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Drawn block | Area | Run |
 |---|---|---|
+| cocgain, the whole macro | 57603 um2 (242.14 x 237.89 um) | `signoff run signoff/cocgain_top.toml` |
 | cocgain_opamp | 19956 um2 (about 189 x 104 um) | `signoff run signoff/cocgain_opamp.toml` |
 | cocgain_rnet | 8452 um2 (45.2 x 187.0 um) | `signoff run signoff/cocgain_rnet.toml` |
 | cocgain_bias | 6343 um2 (110.3 x 57.5 um) | `signoff run signoff/cocgain_bias.toml` |
 | cocgain_trimdac | 12056 um2 (174.7 x 69.0 um) | `signoff run signoff/cocgain_trimdac.toml` |
 | cocgain_rnet_series16 | 7859 um2 (81.0 x 97.0 um), comparison only | `signoff run signoff/cocgain_rnet_series16.toml` |
 
-The four blocks of the macro add up to 46807 um2 before the top level's wiring, which is not
-drawn yet.
+The four blocks of the macro take 46807 um2, and the macro with its straps 57603 um2. Its pins
+sit on the edges: vin at the south-west corner, entering from the west, vout on the east edge towards the ADC,
+vcm, en and trim4..trim0 on the south edge, and vdd and vss as metal 4 stripes across the
+macro. The MIM capacitors of the op-amp and the bias are metal 3 and metal 4 keep-outs, which
+the LEF declares as obstructions.
 
-![op-amp layout](doc/cocgain_opamp_layout.png)
+![whole macro layout with its pins](doc/cocgain_layout.png)
 
 ## Pins
 
