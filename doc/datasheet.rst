@@ -49,8 +49,10 @@ The transistor figures come from one ``make signoff`` run on this tree, which ru
 run`` on each configuration in signoff/ and ends SIGNOFF PASS for each. In that run every block
 of the macro (the op-amp, the resistor array, the bias reference and the trim DAC) and the
 comparison network are simulated from their extracted layouts, with the arrays' bus
-resistance from the drawn geometry, so the view column says "extracted". The wiring between
-the blocks is an estimated load until the top level is drawn. Minimum and maximum are over the
+resistance from the drawn geometry, so the view column says "extracted". The wires between the
+blocks carry the loads of the drawn top level (capacitance from its extraction, resistance from
+its straps), and the whole macro is also simulated extracted in one piece (``signoff run
+signoff/cocgain_top.toml``). Minimum and maximum are over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and sf_cold (sf,
 1.62 V, -40 C). Typical is tt. The plots are drawn by ``doc/plot_datasheet.py`` (``make
 datasheet``) from the same run's outputs and from ``make records``, and each says whether it
@@ -59,26 +61,29 @@ shows the model.
 =====================================  ==============  ========  ========  ========  =========
 Figure                                 Limit           Min       Typ       Max       View
 =====================================  ==============  ========  ========  ========  =========
-Gain at 1 kHz, 1.62 V (V/V)            15.84 to 16.16  15.951    16.020    16.049    extracted
-Gain from power-up (V/V)               15.84 to 16.16  15.951    16.020    16.049    extracted
-Gain, 40 mismatch samples, tt (V/V)    15.84 to 16.16  16.003              16.045    extracted
-Gain sigma, equal-area network (V/V)   none                      0.0112              extracted
+Gain at 1 kHz, 1.62 V (V/V)            15.84 to 16.16  15.965    16.031    16.060    extracted
+Gain from power-up (V/V)               15.84 to 16.16  15.965    16.032    16.060    extracted
+Gain, whole macro extracted (V/V)      15.84 to 16.16  15.967    16.033    16.061    extracted
+Gain, 40 mismatch samples, tt (V/V)    15.84 to 16.16  16.014              16.056    extracted
+Gain sigma, equal-area network (V/V)   none                      0.0113              extracted
 Gain sigma, 16-series network (V/V)    none                      0.0251              extracted
-Sigma ratio, series / equal-area       at least 1.6              2.24                extracted
+Sigma ratio, series / equal-area       at least 1.6              2.23                extracted
 Offset sigma before trim (mV)          none                      0.237               extracted
 Offset after trim (mV)                 at most 2                           0.336     extracted
 Supply rejection, 10 kHz (dB)          at least 40     49.8      64.3      64.3      extracted
-Supply rejection, 1 MHz (dB)           stretch, 20     15.7      18.1      18.2      extracted
+Supply rejection, 1 MHz (dB)           stretch, 20     15.6      18.0      18.1      extracted
 Supply current (uA)                    at most 400               104.6               extracted
-Supply current, en low (nA)            at most 1000    0.14      0.17      0.45      extracted
+Supply current, en low (nA)            at most 1000    0.14      0.18      0.45      extracted
 Input pin current, en low (nA)         at most 10      2.1       2.7       3.5       extracted
-Wake-up to 0.22 mV (us)                at most 10      4.28      5.51      6.76      extracted
-Closed-loop bandwidth (kHz)            at least 500    874       1229      1730      extracted
-Loop phase margin (deg)                at least 55     64.3      69.7      74.0      extracted
-Distortion, 800 mVpp at 1 kHz (dB)     at most -74     -96.1     -92.9     -81.8     extracted
-Start-up settling, 1 us ramp (us)      at most 20      3.11      4.27      5.30      extracted
+Wake-up to 0.22 mV (us)                at most 10      4.27      5.50      6.73      extracted
+Wake-up after a short en pulse (us)    at most 10      2.21      5.35      5.56      extracted
+Recovery after a supply dip (us)       none            1.44      3.63      11.3      extracted
+Closed-loop bandwidth (kHz)            at least 500    873       1227      1728      extracted
+Loop phase margin (deg)                at least 55     64.3      69.8      74.1      extracted
+Distortion, 800 mVpp at 1 kHz (dB)     at most -74     -96.0     -92.9     -81.8     extracted
+Start-up settling, 1 us ramp (us)      at most 20      3.11      4.26      5.29      extracted
 Input noise, 10 kHz (nV/rtHz)          stretch, 30     20.9      25.2      25.5      extracted
-ADC acquisition to 0.22 mV (ns)        none            886       1019      1083      extracted
+ADC acquisition to 0.22 mV (ns)        none            887       1021      1085      extracted
 Op-amp open-loop gain (dB)             at least 74     75.7      77.5      77.5      extracted
 Array ratio R_B / R_A                  16.31 to 16.46            16.402              extracted
 Model gain against transistors (%)     at most 0.2     0.007     0.008     0.011     model
@@ -95,6 +100,11 @@ Notes on the table:
   800 mVpp around 0.7 V into the ADC load. The second harmonic dominates at ff_hot
   (-82.7 dBc).
 - On the 1 ms supply ramp the output settles before vdd reaches 1.62 V at every corner.
+- The whole macro's gain is from its own configuration, extracted in one piece with the wiring
+  capacitance between its blocks but without wire resistance. The other gain rows carry the
+  drawn straps' resistance, which lowers the gain by about 0.002 V/V.
+- The short-pulse wake-up is the worst of en low for 20, 60 and 200 ns. The supply-dip recovery
+  is the worst of three dips and is recorded outside CI (see Power-down and supply dips).
 - The noise is estimated from ``.noise`` at the input pin.
 - The op-amp's open-loop gain is from its own configuration (``signoff run
   signoff/cocgain_opamp.toml``), and the array ratio from ``signoff run
@@ -121,8 +131,8 @@ Notes on the table:
 
 .. image:: cocgain_gain_histogram.png
 
-Power-down
-----------
+Power-down and supply dips
+--------------------------
 
 With en low, the bias reference holds pbias at vdd and its core's gate at vss, so the op-amp's
 tail, its second stage and the DAC's replica carry no current, and the DAC holds the output
@@ -132,25 +142,49 @@ vcm - 50 mV at every corner. The input pin draws 2.1 nA to 3.5 nA, and the suppl
 0.45 nA (ff_hot). The ADC must not sample while en is low, because vout then shows vin, not the
 amplified signal.
 
-When en rises, the reference's start-up branch kicks it on, the same way as at power-up. While
-en is low the kick is held off, and its device carries at most 4.5 pA (ff_hot), which is
-leakage. vout swings to about 1.5 V for a few tenths of a microsecond while the output stage
-comes up before the loop, and then settles within 0.22 mV (half an LSB at 12 bits over 1.8 V)
-in 4.3 us to 6.8 us, the slowest at ss_cold. The figure holds after en was low for 1 us and for
-1 ms, and after a power-up with en low. The ADC should therefore wait 10 us after en rises
-before its first sample. en may stay high through a supply ramp, or rise after it.
+Every time en goes low, the start-up detector is reset, so the rising edge of en kicks the
+reference on the same way as at power-up, however short the low interval was. While en is low
+the kick is held off, and its device carries at most 0.73 pA (ff_hot), which is leakage. vout
+swings up to about 1.6 V for a few tenths of a microsecond while the output stage comes up before
+the loop, and then settles within 0.22 mV (half an LSB at 12 bits over 1.8 V) in 4.3 us to
+6.7 us after en was low for 1 us or 1 ms or after a power-up with en low, the slowest at
+ss_cold. After a pulse of 20 ns to 200 ns it settles in 2.2 us to 5.6 us. The ADC should
+therefore wait 10 us after en rises before its first sample. en may stay high through a supply
+ramp, or rise after it.
 
 .. image:: cocgain_wakeup.png
+
+.. image:: cocgain_short_pulse.png
+
+A dip of the supply while en is high stops the reference when vdd falls far enough, and the
+detector restarts it when vdd returns. The recovery below is the time from the end of the
+supply's 100 ns rising edge to vout within 0.22 mV of its level before the dip, from the
+supply-dip bench at each corner (``make dip``, outside CI, every block extracted with the top
+level's wire loads):
+
+========  ==================  ==================  ==================
+Corner    0.6 vdd for 2 us    0.6 vdd for 200 ns  0.4 vdd for 100 ns
+========  ==================  ==================  ==================
+tt        1.77 us             1.44 us             3.63 us
+ss_cold   8.38 us             4.21 us             8.48 us
+ff_hot    1.86 us             1.65 us             2.30 us
+sf_cold   10.39 us            4.05 us             11.33 us
+========  ==================  ==================  ==================
+
+A system that lets its analog supply dip should hold off the ADC for 12 us after the supply
+returns.
+
+.. image:: cocgain_supply_dip.png
 
 Gain against source resistance
 ------------------------------
 
 The network's pad segment centres the gain on a 100 Ohm source. Each ohm of source resistance
 away from that moves the gain by about 0.0032 V/V (0.02%), so the gain stays within 1% from
-about 57 Ohm to 157 Ohm at tt. A board that adds resistance in series with the pin should keep it inside
-that window, or accept the gain error that the curve shows. The curve is from the model with
-the parameters fitted at tt (``make records``), which reads 16.022 V/V at 100 Ohm against
-16.021 V/V on the transistors.
+about 61 Ohm to 161 Ohm at tt. A board that adds resistance in series with the pin should keep
+it inside that window, or accept the gain error that the curve shows. The curve is from the
+model with the parameters fitted at tt (``make records``), which reads 16.033 V/V at 100 Ohm
+against 16.032 V/V on the transistors.
 
 .. image:: cocgain_gain_source.png
 
@@ -192,11 +226,11 @@ ADC sampling time
 The acquisition bench reproduces the ADC's input. The sampling capacitor is reset to 0 V and
 then connected to vout through 500 Ohm, with vout near 1.1 V, so the amplifier must resupply
 about 4.4 pC. The sample comes within 0.22 mV (half an LSB at 12 bits over 1.8 V) of its final
-value after 886 ns to 1083 ns over the corners, 1019 ns at tt. The first part of the settling is
-slew and overshoot, so the error at 250 ns is still 71 to 111 mV.
+value after 887 ns to 1085 ns over the corners, 1021 ns at tt. The first part of the settling is
+slew and overshoot, so the error at 250 ns is still 72 to 112 mV.
 
 We therefore specify a minimum sampling time of 1.1 us for a 12-bit conversion, which leaves
-17 ns at ff_hot, the slowest corner for this figure. This is a
+15 ns at ff_hot, the slowest corner for this figure. This is a
 figure of the project's own, with no limit in the specification.
 
 Layout and pins
@@ -294,15 +328,15 @@ corner and writes them to ``parameters.json`` in its run folder. The fits of the
 ==========================  ========  ========  ========  ========
 Parameter                   tt        ss_cold   ff_hot    sf_cold
 ==========================  ========  ========  ========  ========
-R_B / R_A, wiring included  16.388    16.390    16.386    16.386
+R_B / R_A, wiring included  16.400    16.401    16.400    16.401
 a0 (dB)                     77.4      76.9      75.6      77.1
 Pole fp (Hz)                1816      1493      2915      1961
 a0 fp (MHz)                 13.5      10.5      17.6      14.1
-Output resistance (Ohm)     1997      2018      2191      1704
+Output resistance (Ohm)     2005      2026      2198      1710
 Bit 0 weight (mV)           -0.476    -0.379    -0.567    -0.400
 Offset at code 0 (mV)       7.41      5.83      8.92      6.19
 Supply current (uA)         104.6     74.0      143.9     101.9
-Model gain error (%)        0.008     0.008     0.011     0.007
+Model gain error (%)        0.008     0.007     0.011     0.007
 ==========================  ========  ========  ========  ========
 
 The model's closed-loop supply rejection at code 16 lies within 0.3 dB of the transistors at

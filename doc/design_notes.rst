@@ -114,8 +114,8 @@ Power-down
 - **The output sinks on leakage.** With only pbias off, XM6 could still sink from out. The DAC's
   XHOLD now holds outb at vss while en is low, so the output stage is off on both sides and vout
   follows vin through the network. The drawn op-amp keeps its ports.
-- **Wake-up time.** The slowest wake-up is at ss_cold, 6.76 us with every block extracted
-  against 10 us (6.6 us with the bias and the DAC as schematics). About 1.5 us of it is the kick
+- **Wake-up time.** The slowest wake-up is at ss_cold, 6.73 us with every block extracted and
+  the top level's wire loads, against 10 us (6.6 us with the bias and the DAC as schematics). About 1.5 us of it is the kick
   slewing pbias by 1.2 V, because pbias carries the 4 pF of decoupling and some 4 pF of gates
   and the kick is 5.7 uA there. The core then regenerates for about 3 us, and the loop settles
   to 0.22 mV in the last 1.5 us. A stronger kick would need a wider release device XM6, which
@@ -169,24 +169,28 @@ Power-down
 
   The kick current with en low stays at leakage, at most 7.3e-4 nA (ff_hot), and is held by the
   row ``wakeup_kick``. The powerdown bench is unchanged (0.45 nA of supply current at ff_hot).
-  Nodes of the bias for a 60 ns pulse at ss_cold, all leaf blocks extracted, times from en
-  rising (``signoff sim`` of the wake-up bench):
+  Nodes of the bias for a 60 ns pulse at ss_cold, from the sign-off's run of the wake-up bench
+  (every block extracted, the top level's wire loads), times from en rising:
 
   ========  =====  ======  ======  =======  ======  =====
   Time us   en     pbias   nbias   running  start   vout
   ========  =====  ======  ======  =======  ======  =====
-  -0.061    1.62   0.435   0.625   1.620    0.000   0.904
-  -0.051    0      0.460   0.624   0.010    0.000   0.886
-  -0.002    0      0.636   0.592   0.001    0.000   0.744
-  0.019     1.62   0.626   0.580   0.030    1.617   0.735
-  0.146     1.62   0.551   0.552   0.035    1.620   0.734
-  0.441     1.62   0.446   0.604   0.617    1.623   1.390
-  0.946     1.62   0.436   0.624   1.620    0.000   0.932
+  -0.061    1.62   0.435   0.625   1.620    0.000   0.905
+  -0.051    0      0.456   0.624   0.011    0.000   0.891
+  -0.002    0      0.630   0.592   0.001    0.000   0.744
+  0.019     1.62   0.626   0.580   0.030    1.617   0.734
+  0.146     1.62   0.551   0.552   0.035    1.620   0.733
+  0.300     1.62   0.485   0.563   0.191    1.621   0.897
+  0.441     1.62   0.445   0.604   0.623    1.623   1.400
+  0.530     1.62   0.444   0.615   1.620    0.000   1.505
+  0.946     1.62   0.436   0.624   1.620    0.000   0.927
   1.993     1.62   0.435   0.625   1.620    0.000   0.904
   ========  =====  ======  ======  =======  ======  =====
 
-  The output settles within 0.22 mV 2.36 us after en rises. The plot ``cocgain_short_pulse.png``
-  shows the same run from the sign-off.
+  running falls within 10 ns of en, start rises within 20 ns of en's return, and the kick pulls
+  pbias back from 0.63 V to its running level until XM6 releases running at about 0.5 us.
+  vout peaks at 1.57 V while the output stage comes up and settles within 0.22 mV 2.35 us after
+  en rises. The plot ``cocgain_short_pulse.png`` shows the same run.
 
 Bias reference layout
 ---------------------

@@ -418,7 +418,7 @@ def plot_short_pulse(spec, records, out):
     nodes.set_ylabel("V")
     output.set_ylabel("vout (V)")
     output.set_xlabel("Time from en falling (us)")
-    output.set_xlim(-0.2, 4.0)
+    output.set_xlim(-0.1, 3.0)
     nodes.set_title(f"Bias after a {SHORT_PULSE_S * 1e9:g} ns en-low pulse, {legend_label(SHORT_PULSE_CORNER, run)}")
     nodes.legend(fontsize=7, loc="center right")
     output.legend(fontsize=7, loc="upper right")

@@ -7,7 +7,10 @@ its Magic script (``make layout``) and the Verilog-A model with OpenVAF (``make 
 runs ``signoff run`` on every configuration in ``signoff/``, the macro's last. Every block of
 the macro (op-amp, array, bias reference and trim DAC) and the comparison network are
 simulated from their extracted layouts (capacitance only, with the arrays' bus resistance added
-beside them). The wiring between blocks is an estimated load until the top level is drawn.
+beside them). The wires between the blocks carry the loads of the drawn top level, which
+``design/make_wires.py`` takes from its extraction and strap record, and the whole macro is
+simulated extracted on its own configuration. Before the sign-off, the unit tests extract the
+macro and its blocks (``make extract``).
 
 cocgain has no logic. The trim code and en are static pins, and the inverters that drive the
 DAC's switches and the power-down devices are transistors inside the blocks, so no OpenROAD
@@ -29,6 +32,9 @@ What the sign-off run covers
     vcm + 50 mV and vcm - 50 mV;
   - ``wakeup``, at most 10 us from en rising to vout within 0.22 mV, after en was low for 1 us
     and 1 ms, with the macro running before or powered up with en low;
+  - ``wakeup_short``, the same after en-low pulses of 20, 60 and 200 ns while the macro runs;
+  - ``wakeup_kick``, at most 1 nA through the start-up kick device while en is low, at every
+    pulse length of the two wake-up rows;
   - ``trim_stepping``, no operating point of the trim bench needing gmin stepping.
 
   Four planted faults: ``open_ra_unit`` (one R_A strap left out of the array layout, must fail
@@ -49,6 +55,10 @@ What the sign-off run covers
   its smallest code step over its mean step in 16 mismatch samples at tt (at least 0.5).
 - ``signoff/cocgain_rnet_series16.toml`` (kind analog): DRC, LVS and extraction of the
   comparison network, and its DC ratio (16.04 to 16.38).
+- ``signoff/cocgain_top.toml`` (kind analog): DRC, LVS against ``design/cocgain.spice`` and the
+  four block netlists, the lef check of ``build/lef/cocgain.lef``, extraction of the whole
+  macro, and its gain at 1 kHz from power-up, fully extracted (15.84 to 16.16 V/V, the
+  project's own row ``function_top``).
 
 The startup, powerdown and wakeup benches read device currents (the kick, the reference's leg)
 on the extracted bias, so they run as command benches through ``benches/deck_currents.py``,
@@ -64,7 +74,14 @@ switch that never closes. Newer tests run the distortion read-out on amplifiers 
 second and third harmonics, the DAC bench's step read-out on DACs of known weights (one with a
 flat step), the device-current runner on a device split into two fingers with one of them
 reversed, the trim bench's nodesets, run indicator and count of stepped operating points, and
-the sigma record on sample folders with known spreads. ``tests/test_model_bench.py`` runs the
+the sigma record on sample folders with known spreads. ``tests/test_verilog_view.py`` reads
+the Verilog view with Icarus Verilog and Yosys, with and without ``USE_POWER_PINS``, and fails
+on any warning or a missing tool. It compares the view's ports with the LEF's and the netlist's
+in order, and its readers reject a LEF with two pins swapped, with a pin missing or cut short,
+and a Verilog file with a port missing or its supply pins unguarded. ``tests/test_wires.py``
+holds the wired netlist equal to what the generator writes from this build, the vin path
+within 9 Ohm and the added capacitance on inn within 50 fF, and runs the generator's readers
+on straps and extractions of known values and on garbled lines. ``tests/test_model_bench.py`` runs the
 model bench's fits on synthetic responses with known parameters (both signs, poor starts first
 and last, too few points), its nodal supply equation against an independent solve, the offset
 fit with its temperatures in either order, and the compiled model itself in ngspice against its
@@ -74,22 +91,50 @@ ripple, the supply current, and vout following vin with en low.
 Figures of the project's own rows
 ---------------------------------
 
-From the ``make signoff`` run of this tree (all blocks extracted):
+From the ``make signoff`` run of this tree (all blocks extracted, the top level's wire loads):
 
-=============  ==========  ==========  ==========  ==========  ==============
-Corner         Distortion  en low      en low      Wake-up     Kick, en low
-               dB          supply nA   input nA    us (worst)  pA (worst)
-=============  ==========  ==========  ==========  ==========  ==============
-tt             -92.9       0.17        2.7         5.51        0.31
-ss_cold        -93.9       0.14        2.2         6.76        0.004
-ff_hot         -81.8       0.45        3.5         4.30        4.5
-sf_cold        -96.1       0.14        2.1         5.37        0.04
-=============  ==========  ==========  ==========  ==========  ==============
+=============  ==========  ==========  ==========  ==========  ==========  ==============
+Corner         Distortion  en low      en low      Wake-up     Short       Kick, en low
+               dB          supply nA   input nA    us (worst)  pulse us    pA (worst)
+=============  ==========  ==========  ==========  ==========  ==========  ==============
+tt             -92.9       0.18        2.7         5.50        2.65-5.35   0.02
+ss_cold        -93.9       0.14        2.2         6.73        2.27-5.56   0.00004
+ff_hot         -81.8       0.45        3.5         4.29        2.61-4.23   0.73
+sf_cold        -96.0       0.15        2.1         5.35        2.21-3.97   0.0004
+=============  ==========  ==========  ==========  ==========  ==========  ==============
 
 The wake-up figure is the worst of en low for 1 us and 1 ms and of the macro running before or
-powered up with en low. The four cases lie within 0.23 us of each other at every corner. The
-kick current with en low is the largest of the powerdown and wakeup benches, read from 0.2 us
-after en falls (or from t = 0 when the supply comes up with en low) to en rising.
+powered up with en low. The short-pulse figures span en low for 20, 60 and 200 ns, and the
+200 ns pulse is the slowest at every corner, because pbias has then risen far enough that the
+core restarts from the kick. The kick current with en low is the largest of the wakeup bench's
+five pulse lengths, read from 5 ns after en falls (or from t = 0 when the supply comes up with
+en low) to en rising.
+
+Gain with the drawn wiring
+--------------------------
+
+The same tree was run twice with the gain and function benches, once with the estimated wire
+loads that stood before the top level was drawn and once with those of the drawn top level
+(``signoff sim`` of each bench at each corner, every block extracted). The whole macro
+extracted on its own (``function_top`` of ``signoff run signoff/cocgain_top.toml``) is in the
+last column. Its extraction has no wire resistance, so it leaves out the 1.2 Ohm before R_A
+and the 10.9 Ohm after R_B that the wired netlist carries.
+
+========  =========  =========  ======  ==========  ==============
+Corner    Estimated  Drawn      Change  Computed    Whole macro
+          V/V        V/V        %       change %    extracted V/V
+========  =========  =========  ======  ==========  ==============
+tt        16.0201    16.0315    0.071   0.072       16.0332
+ss_cold   16.0494    16.0598    0.065   0.065       16.0613
+ff_hot    15.9672    15.9800    0.080   0.081       15.9819
+sf_cold   15.9511    15.9648    0.086   0.086       15.9668
+========  =========  =========  ======  ==========  ==============
+
+The figures are the function bench's, from power-up. The computed change is 3.42 Ohm less in
+series with R_A and 2.31 Ohm more after R_B, each over its side of the network: R_A of the
+corner (4877, 5373, 4312 and 4039 Ohm from the array's own bench) with the pad and wires, and
+R_B (66.3 to 88.1 kOhm). The measured change agrees with it within 0.0005% at every corner, so
+the wiring capacitance moves the gain at 1 kHz by less than that.
 
 Model
 -----

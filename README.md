@@ -80,36 +80,38 @@ Figures from `make signoff` on this tree, which runs `signoff run` on each confi
 signoff/ and ends SIGNOFF PASS for every one, the macro's last. All four blocks of the macro and
 the comparison network are simulated from their extracted layouts (capacitance, with the arrays'
 bus resistance computed from the drawn geometry), so signoff's table says "met" on every row.
-The wiring between blocks is still an estimate in design/cocgain.spice, because the top level
-is not drawn. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+The wires between the blocks carry the drawn top level's loads (design/cocgain_wired.spice), and
+the whole macro, extracted, has its own gain row in signoff/cocgain_top.toml. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R,
 high C) unless the row names fewer.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.020 | tt |
-| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.951 to 16.049 | all corners |
-| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.951 to 16.049 | all corners |
-| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 16.003 to 16.045 | tt, 1.62 V |
-| Gain sigma, equal-area / series network | stretch | 0.0112 / 0.0251 V/V | tt, 40 samples |
-| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.24 | tt, 40 samples |
+| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.032 | tt |
+| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.965 to 16.060 | all corners |
+| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.965 to 16.060 | all corners |
+| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 16.014 to 16.056 | tt, 1.62 V |
+| Gain sigma, equal-area / series network | stretch | 0.0113 / 0.0251 V/V | tt, 40 samples |
+| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.23 | tt, 40 samples |
 | Offset sigma before trim | stretch | 0.237 mV | tt, 40 samples |
 | Offset after trim (offset_trimmed) | at most 2 mV | 0.336 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
 | Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 49.8 dB | sf_cold |
-| Supply rejection at 1 MHz | stretch, 20 dB | 15.7 dB (missed) | sf_cold |
+| Supply rejection at 1 MHz | stretch, 20 dB | 15.6 dB (missed) | sf_cold |
 | Supply current | at most 400 uA | 104.6 uA | tt |
-| Closed-loop bandwidth | at least 500 kHz | 874 kHz | ss_cold |
+| Closed-loop bandwidth | at least 500 kHz | 873 kHz | ss_cold |
 | Loop phase margin, double injection | at least 55 deg | 64.3 deg | ff_hot |
-| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.30 us | ss_cold, 1 us ramp |
+| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.29 us | ss_cold, 1 us ramp |
 | Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.5 nV/rtHz | ff_hot |
 | Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | ff_hot |
 | Model's fitted open-loop gain (model_a0, own row) | at least 70 dB | 75.6 dB | ff_hot |
-| ADC acquisition to 0.22 mV (own stretch row) | no limit | 886 to 1083 ns | ff_hot slowest |
+| ADC acquisition to 0.22 mV (own stretch row) | no limit | 887 to 1085 ns | ff_hot slowest |
 | Distortion, 800 mVpp at 1 kHz (own row) | at most -74 dB | -81.8 dB | ff_hot |
 | Supply current with en low (own row) | at most 1 uA | 0.45 nA | ff_hot |
 | Input pin current with en low (own row) | at most 10 nA | 3.5 nA | ff_hot |
 | vout against the input pin with en low (own row) | at most 1 mV | 0.031 mV | ff_hot |
-| Wake-up to 0.22 mV after 1 us and 1 ms low, and from power-up (own row) | at most 10 us | 6.76 us | ss_cold, from power-up |
+| Wake-up to 0.22 mV after 1 us and 1 ms low, and from power-up (own row) | at most 10 us | 6.73 us | ss_cold, from power-up |
+| Wake-up after an en-low pulse of 20, 60 or 200 ns (own row) | at most 10 us | 5.56 us | ss_cold, 200 ns |
+| Kick current while en is low (own row) | at most 1 nA | 0.0007 nA | ff_hot |
 | Trim bench operating points that needed gmin stepping (own row) | 0 | 0 | every sample and point |
 
 The drawn blocks also carry rows of their own, on their extracted layouts, and each
@@ -122,12 +124,13 @@ configuration ends SIGNOFF PASS with no DRC error and an LVS match:
 | signoff/cocgain_bias.toml | pbias unit current into a replica of its loads | 2.5 to 10 uA | 3.47 (ss_cold) to 6.69 uA (ff_hot) |
 | signoff/cocgain_trimdac.toml | smallest of the 31 code steps, 16 samples at tt | at least 0.5 LSB | 0.809 LSB |
 | signoff/cocgain_rnet_series16.toml | comparison network ratio | 16.04 to 16.38 | 16.212 at every corner |
+| signoff/cocgain_top.toml | the whole macro's gain from power-up, fully extracted, with its LEF checked | 15.84 to 16.16 V/V | 15.967 (sf_cold) to 16.061 (ss_cold) |
 
 The model row compares the Verilog-A model (model/cocgain.va, built by OpenVAF) with the
 transistors in the gain bench's fixture at each corner. The model bench fits every parameter of
 the model from transistor runs of the blocks at that corner. The one stretch row still missed
 (supply rejection at 1 MHz) is listed in `signoff/pending`, which CI prints, beside the parts
-not built yet: the drawn top level with its views, and the x4 and x9 macros.
+not built yet: the x4 and x9 macros.
 
 The figures of the project's own rows at every corner, and the records kept outside CI (300
 Monte Carlo samples, crossed corners, run times), are in doc/verification.rst. The datasheet
@@ -145,12 +148,17 @@ Two commands on a fresh machine, from the repository's root:
 | Main job: the whole macro's sign-off run | `make deps signoff` |
 | Tests: unit tests, then the sign-off run | `make deps test` |
 
-`.ci/run` installs what it uses and calls `make test`. `make signoff` first builds every layout
-from its script into build/layout (`make layout`) and the model (`make model`). While designing, `make sim BENCH=gain
-CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
+`.ci/run` installs what it uses and calls `make test`. `make layout` builds every block from its
+script into build/layout and then the whole macro, with its GDS in build/gds and its LEF in
+build/lef. The unit tests first extract the macro and its blocks (`make extract`), because they
+compare the Verilog view with the LEF and the wire loads with the extraction. `make signoff`
+builds the layouts and the model (`make model`) first. After a change to the top level, `make
+wires` writes design/cocgain_wired.spice again from its extraction and strap record. While
+designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
 the crossed corners outside CI (figures in doc/verification.rst), `make sigma` runs 300
 fixed-seed Monte Carlo samples and records both networks' sigmas and their ratio with its 95%
-interval in build/records, and `make pictures` redraws
+interval in build/records, `make dip` records the recovery after supply dips at the four
+corners in build/records/dip, and `make pictures` redraws
 the layout pictures in doc/ from the GDS. `make records` runs the model bench at tt and then
 the model's long records (offset at every code over temperature, supply rejection against
 frequency, gain against source resistance) into build/records. `make datasheet` draws the
@@ -167,6 +175,7 @@ The project needs these tools on the machine:
 - OpenVAF, which compiles the Verilog-A model (`make model`).
 - Magic 8.3 and Netgen, which build and check the layouts, and the klayout module of
   `$PYTHON_EXE` for the layout pictures.
+- Icarus Verilog and Yosys, which the unit tests use to read the Verilog view.
 - Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
 
 ## Trim procedure
@@ -184,12 +193,13 @@ with `TrimError`. A clean run takes 15 reads.
 
 | Folder | Contents |
 |---|---|
-| design/ | one subcircuit per file, the top level, and the two scripts that type out the regular netlists (the DAC and the series network) |
-| layout/ | one Magic Tcl script per drawn block, placing the kit's device generators |
+| design/ | one subcircuit per file, the top level, the two scripts that type out the regular netlists (the DAC and the series network), and the script that writes the benches' wired macro |
+| layout/ | one Magic Tcl script per drawn block, placing the kit's device generators, and the top level's, placing the blocks |
+| verilog/ | the macro's Verilog blackbox |
 | benches/ | ngspice decks, one per figure group, the trim and model benches, the runner that reads device currents on extracted cells, the model's records, the sigma record and two post scripts |
 | model/ | the Verilog-A model |
 | trim/ | the production trim procedure |
-| signoff/ | the macro's configuration, one for each drawn block, the locked limits (with those of the x4 and x9 macros, not built yet) and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block and one for the drawn macro, the locked limits (with those of the x4 and x9 macros, not built yet) and the pending list |
 | crossed/ | the configuration of the crossed-corner runs, outside CI |
 | tests/ | unit tests, their cases and case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, verification notes, the plots and the two scripts that draw them |
