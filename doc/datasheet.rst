@@ -350,7 +350,7 @@ start-up or wake-up. The model's supply rejection against frequency at tt (``mak
 Not covered
 -----------
 
-- The 1 MHz supply rejection stretch row is missed: 15.7 dB at sf_cold and 17.6 to 18.2 dB at
+- The 1 MHz supply rejection stretch row is missed: 15.6 dB at sf_cold and 17.5 to 18.1 dB at
   the other corners, against 20 dB, after three recorded attempts.
 - cocgain has no logic. The trim code and en are static pins, and the inverters that drive the
   DAC's switches and the power-down devices are transistors inside the blocks, so there is no

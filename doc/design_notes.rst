@@ -370,7 +370,8 @@ Supply rejection
   (tt, ss_cold, ff_hot, sf_cold). The extracted op-amp puts about 0.27 pF on outa and 0.35 pF on
   outb, which lowers the mirror pole, so more of the tail's ripple current turns differential at
   1 MHz. With the bias reference and the trim DAC drawn and extracted too, the sign-off reads
-  18.1, 18.2, 17.6 and 15.7 dB. The row stays missed and is listed in ``signoff/pending``.
+  18.1, 18.2, 17.6 and 15.7 dB, and with the drawn top level's wire loads 18.0, 18.1, 17.5 and
+  15.6 dB. The row stays missed and is listed in ``signoff/pending``.
 - **Earlier state: 1 MHz at ss_cold (stretch row, 16.1 dB against 20 dB), and the thin 10 kHz
   margin at ss_cold (44.5 dB against 40 dB).** Both are the op-amp's now. An ideal reference gives 44.8 dB
   and 19.8 dB there. At the 1.57 V ripple trough the tail's source-drain voltage is about 0.17 V,

@@ -262,6 +262,9 @@ Not covered yet
 ---------------
 
 The 1 MHz supply rejection stretch row is missed and stands in ``signoff/pending`` with its best
-figure. The top level is not drawn, so the wires between blocks are estimates, and the macro
-has no GDS, LEF or Verilog view of its own. The x4 and x9 macros are not built. Each of these
-stands in ``signoff/pending``.
+figure. The x4 and x9 macros are not built, and stand there too. The whole macro's row in
+``signoff/cocgain_top.toml`` simulates a capacitance-only extraction. Magic's resistance
+extraction of the whole macro gives about 56,000 resistors, and one tt run of the function bench
+on it had not finished after several minutes, so it was stopped. The straps' resistance is
+carried in the wired netlist instead, from the drawn geometry. The supply-dip recovery has no
+row, and is recorded by ``make dip`` outside CI.
