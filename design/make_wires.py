@@ -2,7 +2,6 @@
 design/cocgain.spice with the wires between them taken from the drawn top level. Capacitance
 comes from extraction (the whole macro less its blocks, each extracted alone) and resistance
 from the straps that layout/cocgain.tcl records. Run by make wires after make layout."""
-import re
 import sys
 from pathlib import Path
 
@@ -59,9 +58,12 @@ def net_capacitance(path, cell):
     for words in cells[cell]["lines"]:
         if words[0][0].upper() != "C":
             continue
-        if len(words) != 4:
-            raise WireError(f"{path}: unreadable capacitor {' '.join(words)}")
-        value = float(words[3])
+        try:
+            if len(words) != 4:
+                raise ValueError
+            value = float(words[3])
+        except ValueError:
+            raise WireError(f"{path}: unreadable capacitor {' '.join(words)}") from None
         for net in words[1:3]:
             total[net] = total.get(net, 0.0) + value
     return cells[cell]["ports"], total
@@ -95,10 +97,10 @@ def strap_resistance():
             continue
         try:
             if words[0] == "segment" and len(words) == 6:
-                kind, net, branch, layer, length, width = words
+                _, net, branch, layer, length, width = words
                 ohms = SHEET[layer] * float(length) / float(width)
             elif words[0] == "via" and len(words) == 5:
-                kind, net, branch, layers, cuts = words
+                _, net, branch, layers, cuts = words
                 ohms = CUT[layers] / int(cuts)
             else:
                 raise ValueError

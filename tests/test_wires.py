@@ -78,6 +78,14 @@ def test_added_capacitance_is_the_whole_less_the_block(tmp_path, monkeypatch):
     assert added["b"] == pytest.approx(2e-15)
 
 
+@pytest.mark.parametrize("line", ["C9 a vss", "C9 a vss 1e-15 extra", "C9 a vss one"])
+def test_garbled_capacitor_is_rejected(tmp_path, line):
+    path = tmp_path / "whole.spice"
+    path.write_text((CASES / "wires_whole.spice").read_text().replace(".ends top", f"{line}\n.ends top"))
+    with pytest.raises(WireError, match="unreadable capacitor"):
+        make_wires.net_capacitance(path, "top")
+
+
 def test_missing_extraction_is_rejected(tmp_path):
     with pytest.raises(WireError, match="missing"):
         make_wires.net_capacitance(tmp_path / "cocgain.spice", "cocgain")
