@@ -194,32 +194,33 @@ uses ``crossed/cocgain_crossed.toml``, which includes the macro's configuration 
 nine corners, and keeps one log per bench and corner in ``build/crossed``. A missed row is
 recorded there, and a run that gives no value fails the target.
 
-The figures below come from one ``make crossed JOBS=8`` run (4 min 33 s of wall time, 34 min
-of CPU) on this tree, with every block extracted. The gain row runs at 1.62 V at every corner,
-the tt crossings included.
+The figures below come from one ``make crossed JOBS=8`` run (17 min 55 s of wall time,
+137 min of CPU) on this tree, with every block extracted and the drawn top level's wire loads.
+The gain row runs at 1.62 V at every corner, the tt crossings included.
 
-=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
-Corner             settle  PM     BW    psrr     psrr    gain    wake    en     vdd
-                   us      deg    kHz   10k dB   1M dB   V/V     us      low    ref V
-                                                                         nA
-=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
-ss, 85 C, high     5.99    70.7   1005  58.3     18.1    16.069  7.52    0.26   1.024
-ff, -40 C, low     3.87    68.2   1583  57.5     18.0    15.953  4.80    0.14   1.191
-ff, -40 C, high    4.50    74.1   849   61.2     18.7    16.051  5.73    0.14   1.177
-ff, 85 C, low      4.33    64.3   1720  58.1     17.2    15.967  5.56    0.40   1.025
-fs, -40 C          4.82    71.4   1142  51.1     19.5    16.008  5.89    0.14   1.153
-fs, 85 C           5.26    68.4   1251  55.7     17.7    15.993  6.63    0.24   0.983
-sf, 85 C           4.89    69.0   1368  56.8     18.6    15.977  6.17    0.50   1.076
-tt, high R low C   4.41    68.2   1239  65.4     16.4    16.060  5.66    0.18   1.094
-tt, low R high C   4.15    70.8   1269  62.9     19.96   15.963  5.32    0.17   1.112
-=================  ======  =====  ====  =======  ======  ======  ======  =====  =====
+=================  ======  =====  ====  =======  ======  ======  ======  ======  =====  =====
+Corner             settle  PM     BW    psrr     psrr    gain    wake    short   en     vdd
+                   us      deg    kHz   10k dB   1M dB   V/V     us      us      low    ref V
+                                                                                 nA
+=================  ======  =====  ====  =======  ======  ======  ======  ======  =====  =====
+ss, 85 C, high     5.99    70.7   1004  58.3     18.0    16.079  7.49    6.97    0.27   1.024
+ff, -40 C, low     3.87    68.2   1581  57.5     17.9    15.966  4.77    4.50    0.14   1.191
+ff, -40 C, high    4.35    74.1   849   61.2     18.7    16.062  5.71    5.32    0.14   1.177
+ff, 85 C, low      4.33    64.3   1718  58.1     17.1    15.979  5.53    5.33    0.40   1.025
+fs, -40 C          4.82    71.5   1141  51.1     19.4    16.020  5.86    5.55    0.14   1.154
+fs, 85 C           5.25    68.4   1250  55.7     17.6    16.004  6.60    6.35    0.25   0.983
+sf, 85 C           4.95    69.0   1366  56.8     18.5    15.989  6.15    5.62    0.50   1.076
+tt, high R low C   4.41    68.2   1237  65.4     16.3    16.070  5.65    5.51    0.18   1.094
+tt, low R high C   4.15    70.8   1267  62.9     19.9    15.976  5.31    5.15    0.18   1.112
+=================  ======  =====  ====  =======  ======  ======  ======  ======  =====  =====
 
 Every corner is at 1.62 V except the two tt rows (1.8 V, 27 C). "high" and "low" name the R
 and C corner, and fs uses typical R and C. The settling figure is the 1 us ramp's, and the
-1 ms ramp reads 0 at every corner. The wake-up figure is the worst of its four cases, and "en
-low" is the supply current with en low. The input pin draws 2.2 to 3.6 nA with en low, and vout
-stays within 0.036 mV of it. No binding row and no row of the project's own is missed at a
-crossed corner. The 1 MHz stretch row is missed at all nine.
+1 ms ramp reads 0 at every corner. The wake-up figure is the worst of its four cases, "short"
+the worst of en low for 20, 60 and 200 ns, and "en low" is the supply current with en low. The
+input pin draws 2.2 to 3.6 nA with en low, vout stays within 0.036 mV of it, and the kick
+current with en low is at most 0.0011 nA (sf, 85 C). No binding row and no row of the project's
+own is missed at a crossed corner. The 1 MHz stretch row is missed at all nine.
 
 Run time
 --------
