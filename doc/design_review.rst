@@ -95,9 +95,10 @@ First review
      - medium
      - Units of about 485 um2, inn tapped at the R_A / R_B junction, at least 40 cuts at each
        shared node. The array's buses, computed from the drawn geometry, add 0.62 Ohm in series
-       with R_A and 5.6 Ohm with R_B, and stand in the top level as resistors beside the 4 Ohm
-       estimate for the wire to the array.
-     - gain rows on the extracted array, with the bus sum in the design notes.
+       with R_A and 5.6 Ohm with R_B, and stand in the benches' wired macro as resistors beside
+       the drawn top level's straps (0.58 Ohm from the vin pin to the array).
+     - gain rows on the extracted array, with the bus sum and the straps' resistance in the
+       design notes, and ``tests/test_wires.py``, which holds the vin path within 9 Ohm.
    * - 10
      - The input noise comes to 25 to 36 nV/rtHz against the 30 nV stretch limit.
      - medium
