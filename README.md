@@ -56,10 +56,10 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 | cocgain_rnet_series16 | 7859 um2 (81.0 x 97.0 um), comparison only | `signoff run signoff/cocgain_rnet_series16.toml` |
 
 The four blocks of the macro take 46807 um2, and the macro with its straps 57603 um2. Its pins
-sit on the edges: vin at the south-west corner, entering from the west, vout on the east edge towards the ADC,
-vcm, en and trim4..trim0 on the south edge, and vdd and vss as metal 4 stripes across the
-macro. The MIM capacitors of the op-amp and the bias are metal 3 and metal 4 keep-outs, which
-the LEF declares as obstructions.
+sit on the edges: vin at the south-west corner, entering from the west, vout on the east edge
+towards the ADC, vcm, en and trim4..trim0 on the south edge, and vdd and vss as metal 4 stripes
+across the macro. The MIM capacitors of the op-amp and the bias are metal 3 and metal 4
+keep-outs, which the LEF declares as obstructions.
 
 ![whole macro layout with its pins](doc/cocgain_layout.png)
 
