@@ -174,9 +174,9 @@ def test_port_directions(tmp_path):
 
 def test_lef_marks_only_the_supply_as_power():
     uses = dict(lef_pins(LEF))
-    assert uses["vdd"] in (None, "POWER")
-    assert uses["vss"] in (None, "GROUND")
-    assert all(use not in ("POWER", "GROUND") for name, use in uses.items() if name not in SUPPLY)
+    assert uses["vdd"] == "POWER"
+    assert uses["vss"] == "GROUND"
+    assert all(use in ("SIGNAL", "ANALOG") for name, use in uses.items() if name not in SUPPLY)
 
 
 # READER CASES
