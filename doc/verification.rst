@@ -260,15 +260,15 @@ under 20 s each. Every figure of the macro's run equals that of the ``make signo
 The target is 30 minutes.
 
 With the drawn top level, a fresh clone of this tree with an empty HOME and the shared folder
-beside it passed ``.ci/run`` in 42 min 46 s of wall time on 8 cores (280 min of CPU): 926 unit
+beside it passed ``.ci/run`` in 38 min 9 s of wall time on 8 cores (248 min of CPU): 926 unit
 tests, the layouts with the whole macro, the five extractions of the wire check, the model
 build, then the seven sign-off runs, all ending SIGNOFF PASS, with the macro's last. The
-macro's spec rows took 1997 s and its four faults 388 s, and the whole macro's own run 29 s of
-spec rows. Every figure of the macro's run equals that of a ``make signoff`` run of the same
-tree. The run is over the 30-minute target, and most of the rise is not this change: one trim
-run alone on the idle machine of this session took 13.7 to 17.4 s, with the bias of this tree
-or of the one before it, against the 8.0 s recorded above, and the trim row's 256 runs took
-about 18 of the 43 minutes. The change adds 12 wake-up runs (the short pulses), the whole
+macro's spec rows took 1731 s and its four faults 386 s. An earlier run of the same design
+took 42 min 46 s. Every figure of the macro's run equals that of a ``make signoff`` run of the
+same tree. The run is over the 30-minute target, and most of the rise is not this change: one
+trim run alone on the idle machine of this session took 13.7 to 17.4 s, with the bias of this
+tree or of the one before it, against the 8.0 s recorded above, and the trim row's 256 runs
+took about 18 minutes of the earlier run. The change adds 12 wake-up runs (the short pulses), the whole
 macro's configuration and the extractions before the unit tests.
 
 Not covered yet
