@@ -16,6 +16,14 @@ VDD vdd 0 pwl(0 0 1u {vdd}
 + {t2} {vdd} {t2+edge} {low2} {t2+edge+200n} {low2} {t2+2*edge+200n} {vdd}
 + {t3} {vdd} {t3+edge} {low3} {t3+edge+100n} {low3} {t3+2*edge+100n} {vdd})
 
+* Each dip's start and the end of its rising edge, read back by the measures below
+VDIP1 dip1 0 {t1}
+VDIP2 dip2 0 {t2}
+VDIP3 dip3 0 {t3}
+VBACK1 back1 0 {t1+2*edge+2u}
+VBACK2 back2 0 {t2+2*edge+200n}
+VBACK3 back3 0 {t3+2*edge+100n}
+
 * INPUT PIN, held so that vout settles near 0.9 V
 VSIG pin 0 0.6875
 RPAD pin vin 100
@@ -40,7 +48,7 @@ XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 
-.save v(vout) v(vdd)
+.save v(vout) v(vdd) v(dip1) v(dip2) v(dip3) v(back1) v(back2) v(back3)
 .control
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
 tran 10n 240u 0 100n uic
@@ -54,12 +62,12 @@ let band = 1.8/8192
 * 1 V, so the measure finds no crossing and fails.
 let t_dip = vector(3)
 let t_end = vector(3)
-let t_dip[0] = 40u
-let t_dip[1] = 110u
-let t_dip[2] = 180u
-let t_end[0] = 40u+2.2u
-let t_end[1] = 110u+0.4u
-let t_end[2] = 180u+0.3u
+let t_dip[0] = v(dip1)[0]
+let t_dip[1] = v(dip2)[0]
+let t_dip[2] = v(dip3)[0]
+let t_end[0] = v(back1)[0]
+let t_end[1] = v(back2)[0]
+let t_end[2] = v(back3)[0]
 let recover_us = vector(3)
 let k = 0
 while k < 3

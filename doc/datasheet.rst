@@ -168,7 +168,7 @@ Corner    0.6 vdd for 2 us    0.6 vdd for 200 ns  0.4 vdd for 100 ns
 tt        1.77 us             1.44 us             3.63 us
 ss_cold   8.38 us             4.21 us             8.48 us
 ff_hot    1.86 us             1.65 us             2.30 us
-sf_cold   10.39 us            4.05 us             11.33 us
+sf_cold   10.39 us            4.05 us             11.32 us
 ========  ==================  ==================  ==================
 
 A system that lets its analog supply dip should hold off the ADC for 12 us after the supply

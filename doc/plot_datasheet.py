@@ -26,7 +26,6 @@ SHORT_PULSE_CASE = "low_s_6e-08_powerup_0"
 SHORT_PULSE_S = 60e-9
 SUPPLY_DIP_STOP_S = 240e-6
 SUPPLY_DIP_WINDOW_S = (36e-6, 58e-6)  # the first dip, 0.6 vdd for 2 us from 40 us
-SUPPLY_DIP_BACK_S = 42.2e-6  # the end of its rising edge
 DISTORTION_HARMONICS = 10
 DISTORTION_LIMIT_DB = -74
 GAIN_NOMINAL = 16.0
@@ -204,6 +203,11 @@ def corner_runs(spec, bench, folder=lambda corner: corner):
     return runs
 
 
+def case_where(corner, case):
+    """The 'where' of values.csv for a run folder's case, low_s_6e-08_powerup_0 as low_s=6e-08 powerup=0."""
+    return f"{corner} {case.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
+
+
 def legend_label(corner, run):
     return f"{corner}, {conditions(run)}"
 
@@ -377,7 +381,7 @@ def plot_wakeup(spec, records, out):
             rise = crossing(data["time"][last - 1:last + 1], data["v(en)"][last - 1:last + 1], level, falling=False)
         if rise is None or not math.isclose(end - rise, WAKEUP_TAIL_S, rel_tol=1e-3):
             raise DataError(f"{path}: en does not rise {WAKEUP_TAIL_S * 1e6:g} us before the end")
-        where = f"{corner} {WAKEUP_CASE.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
+        where = case_where(corner, WAKEUP_CASE)
         settle = recorded(values, spec, "wakeup", where, "us")
         curves[corner] = (legend_label(corner, run), (data["time"] - rise) * 1e6, data, settle)
 
@@ -402,7 +406,7 @@ def plot_short_pulse(spec, records, out):
     fall = crossing(data["time"][falls[0] - 1:falls[0] + 1], data["v(en)"][falls[0] - 1:falls[0] + 1], level)
     if not math.isclose(end - fall, SHORT_PULSE_S + WAKEUP_TAIL_S, rel_tol=1e-3):
         raise DataError(f"{path}: en does not fall {(SHORT_PULSE_S + WAKEUP_TAIL_S) * 1e6:g} us before the end")
-    where = f"{SHORT_PULSE_CORNER} {SHORT_PULSE_CASE.replace('_s_', '_s=').replace('_powerup_', ' powerup=')}"
+    where = case_where(SHORT_PULSE_CORNER, SHORT_PULSE_CASE)
     settle = recorded(values, spec, "wakeup_short", where, "us")
 
     time_us = (data["time"] - fall) * 1e6
@@ -441,8 +445,14 @@ def plot_supply_dip(spec, records, out):
     traces = {}
     for corner, (label, data, figure) in curves.items():
         inside = (data["time"] >= start) & (data["time"] <= stop)
-        time_us = (data["time"][inside] - SUPPLY_DIP_BACK_S) * 1e6
-        traces[corner] = (label, time_us, data["v(vdd)"][inside], data["v(vout)"][inside], figure)
+        # the supply's return is the end of the dip's rising edge, where vdd is back at its level
+        vdd, time = data["v(vdd)"][inside], data["time"][inside]
+        bottom = int(np.argmin(vdd))
+        back = crossing(time[bottom:], vdd[bottom:], vdd[0] * (1 - 1e-6), falling=False)
+        if back is None:
+            raise DataError(f"{corner}: vdd does not return within the first dip's window")
+        time_us = (time - back) * 1e6
+        traces[corner] = (label, time_us, vdd, data["v(vout)"][inside], figure)
     chart = drive_and_output(traces, "vdd (V)", "within 0.22 mV", "Time from the supply's return (us)",
                              "Recovery after a dip to 0.6 vdd for 2 us", (-3.0, 14.0))
     return save(chart, out, "supply_dip")
