@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all signoff test unit sim deps layout extract wires dip model records sigma datasheet pictures clean
+.PHONY: all signoff test unit sim deps layout benches extract wires dip model records sigma datasheet pictures clean
 
 all: test
 
@@ -26,6 +26,11 @@ layout:
 		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
 	done
 
+# Each macro's decks, written from the decks in benches/ for the macro that the configuration's
+# macro variable names
+benches:
+	$(PYTHON) benches/variant.py
+
 # The Verilog-A model, which the model bench loads
 model: build/model/cocgain.osdi
 
@@ -34,14 +39,14 @@ build/model/cocgain.osdi: model/cocgain.va
 	openvaf $< -o $@
 
 # Records too long for CI, from the model with the parameters fitted at tt
-records: model
+records: model benches
 	signoff sim $(CONFIG) model --corner tt --out build/records/fit
 	$(PYTHON) benches/model_records.py build/records/fit/spec/model/tt/parameters.json build/records
 
 # The sigma ratio of the two networks over 300 fixed-seed samples, with its 95% interval. The
 # locked row takes 40 samples; this record, too long for CI, shows how far those 40 can move.
 SIGMA_SAMPLES := 300
-sigma: layout
+sigma: layout benches
 	signoff sim $(CONFIG) montecarlo --corner tt --samples $(SIGMA_SAMPLES) --at vdd=1.62
 	mkdir -p build/records
 	$(PYTHON) benches/sigma_ratio.py build/signoff/cocgain.sim.montecarlo/spec/montecarlo | tee build/records/sigma_ratio.txt
@@ -59,7 +64,7 @@ wires: extract
 
 # Recovery after supply dips at the four corners, a datasheet figure with no row
 DIP_CORNERS := tt ss_cold ff_hot sf_cold
-dip: layout
+dip: layout benches
 	for corner in $(DIP_CORNERS); do \
 		signoff sim $(CONFIG) supply_dip --corner $$corner --out build/records/dip/$$corner || exit 1; \
 	done
@@ -78,7 +83,7 @@ pictures: layout
 
 # The limits files are included by the configurations, not run on their own. The macro runs
 # last, so that its verdict is the last line.
-signoff: layout model
+signoff: layout model benches
 	for config in $(filter-out %.limits.toml $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		signoff run $$config || exit 1; \
 	done
@@ -86,7 +91,7 @@ signoff: layout model
 test: unit signoff
 
 # one bench at one corner while designing: make sim BENCH=gain CORNER=ss_cold
-sim:
+sim: benches
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
 
 clean:

@@ -1,11 +1,13 @@
 cocgain acquisition: SAR ADC sampling capacitor recharged from 0 V, time to settle within half an LSB
 .include $ROOT/design/cocgain_wired.spice
 
+.param gain_nominal=16
+
 * SUPPLY
 VDD vdd 0 {vdd}
 
 * INPUT PIN, held so that vout sits near 1.1 V
-VSIG pin 0 0.675
+VSIG pin 0 {0.7-0.4/gain_nominal}
 RPAD pin vin 100
 
 * COMMON MODE

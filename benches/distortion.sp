@@ -1,11 +1,13 @@
 cocgain distortion: harmonics of an 800 mVpp output at 1 kHz into the ADC load
 .include $ROOT/design/cocgain_wired.spice
 
+.param gain_nominal=16
+
 * SUPPLY
 VDD vdd 0 {vdd}
 
-* INPUT PIN, 50 mVpp at 1 kHz around vcm, for 800 mVpp at the output
-VSIG pin 0 dc 0.7 sin(0.7 25m 1k)
+* INPUT PIN, at 1 kHz around vcm, for 800 mVpp at the output
+VSIG pin 0 dc 0.7 sin(0.7 {0.4/gain_nominal} 1k)
 RPAD pin vin 100
 
 * COMMON MODE

@@ -17,12 +17,7 @@ RT0 0 trim0 1k
 * ENABLE, high through 1 kOhm
 REN vdd en 1k
 
-XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 net_vin inn_tap net_vout inn cocgain_core
-XNET array_vin inn_tap array_vout 0 cocgain_rnet
-RBUSA net_vin array_vin 0.62
-RBUSB array_vout net_vout 5.6
-RWINN inn_tap ret 10.05
-CWTAP inn_tap 0 11.1f
+XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 inn ret cocgain_open
 
 RADC vout adc 500
 CADC adc 0 4p

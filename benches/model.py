@@ -12,11 +12,12 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "design"))
+
 from spice_session import Ngspice, SimulationError, batch  # noqa: E402
+from family import macro  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "cocgain.osdi"
-TOP = ROOT / "design" / "cocgain_wired.spice"
-GAIN_DECK = ROOT / "benches" / "gain.sp"
 BITS = 5
 CODES = 2 ** BITS
 MID_CODE = 16
@@ -39,10 +40,21 @@ class FitError(Exception):
     pass
 
 
+def use(name):
+    """Points the bench at one macro of the family: its wired netlist and its gain bench's deck."""
+    global MACRO, TOP, GAIN_DECK
+    MACRO = macro(name)
+    TOP = ROOT / MACRO.wired
+    GAIN_DECK = ROOT / "benches" / "gain.sp" if name == "cocgain" else ROOT / "build" / "benches" / name / "gain.sp"
+
+
+use("cocgain")
+
+
 # DECKS
 NETWORK = """cocgain model: network
 {includes}
-XNET a b c 0 cocgain_rnet
+XNET a b c 0 {network}
 VA a 0 {va}
 VB b 0 {vb}
 VC c 0 {vc}
@@ -88,7 +100,10 @@ CADC adc 0 4p
 """
 
 DUT_NODES = "vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0"
-TRANSISTORS = f"XDUT {DUT_NODES} cocgain"
+
+
+def transistor_instance():
+    return f"XDUT {DUT_NODES} {MACRO.name}"
 
 
 def model_instance(parameters):
@@ -106,11 +121,12 @@ def transistor_includes():
 
 
 def top_level():
-    """The cocgain subcircuit's body and its resistors, read from the top-level netlist."""
+    """The macro subcircuit's body and its resistors, read from the top-level netlist."""
     text = TOP.read_text()
-    match = re.search(r"^\.subckt cocgain (.*?)$(.*?)^\.ends cocgain\b", text, re.M | re.S)
+    name = re.escape(MACRO.name)
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends {name}\b", text, re.M | re.S)
     if not match:
-        raise FitError(f"{TOP} has no cocgain subcircuit")
+        raise FitError(f"{TOP} has no {MACRO.name} subcircuit")
     body = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
     resistors = {}
     for line in re.findall(r"^(R\w+ .*)$", text, re.M):
@@ -146,7 +162,8 @@ def measure_network(spice, folder, resistors):
     step = 1e-3
     deck = folder / "network.sp"
     includes = transistor_includes()
-    deck.write_text(NETWORK.format(includes=includes, va=VCM + step, vb=VCM, vc=VCM - 16 * step))
+    deck.write_text(NETWORK.format(includes=includes, network=MACRO.network, va=VCM + step, vb=VCM,
+                                   vc=VCM - MACRO.gain * step))
     spice.command(f"source {deck}")
     spice.command("op")
     current_a = -spice.value("i(va)")
@@ -154,7 +171,7 @@ def measure_network(spice, folder, resistors):
     if current_a <= 0 or current_b <= 0:
         raise FitError(f"network currents have the wrong sign: {current_a}, {current_b}")
     ra_array = step / current_a
-    rb_array = 16 * step / current_b
+    rb_array = MACRO.gain * step / current_b
     ra = ra_array + sum(resistors[name] for name in INPUT_WIRES)
     rb = rb_array + sum(resistors[name] for name in FEEDBACK_WIRES)
     return {"ra_array": ra_array, "rb_array": rb_array, "ra": ra, "rb": rb}
@@ -351,8 +368,8 @@ def model_offset(parameters):
 # GAIN IN THE GAIN BENCH'S FIXTURE
 def gain_decks(parameters):
     text = GAIN_DECK.read_text()
-    top_include = ".include $ROOT/design/cocgain_wired.spice"
-    dut = f"XDUT {DUT_NODES} cocgain"
+    top_include = f".include $ROOT/{MACRO.wired}"
+    dut = transistor_instance()
     if text.count(top_include) != 1 or text.count(dut) != 1 or text.count(".control") != 1:
         raise FitError(f"{GAIN_DECK} does not hold the expected fixture")
     transistors = text.replace(top_include, transistor_includes())
@@ -366,6 +383,9 @@ def gain_decks(parameters):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
+        if len(sys.argv) != 2:
+            raise KeyError("give the macro's name, such as cocgain")
+        use(sys.argv[1])
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
         transistor_includes()
     except (KeyError, ValueError) as error:
@@ -388,7 +408,7 @@ def main():
             amplifier = measure_open_loop(spice, folder, body)
             rout = output_resistance(amplifier["zout"], network) + sum(resistors[name] for name in OUTPUT_WIRES)
             deck = folder / "closed_loop.sp"
-            deck.write_text(CLOSED.format(includes=transistor_includes(), trim_pins=TRIM_PINS, dut=TRANSISTORS))
+            deck.write_text(CLOSED.format(includes=transistor_includes(), trim_pins=TRIM_PINS, dut=transistor_instance()))
             offsets, supply_current, ripple = closed_loop(spice, deck, temperatures, transistor_offset)
             trim = fit_offsets(offsets, temp)
             supply = fit_supply(ripple, {"ra": network["ra"], "rb": network["rb"], "rout": rout, **amplifier})

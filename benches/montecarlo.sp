@@ -1,4 +1,4 @@
-cocgain montecarlo: equal-area network against sixteen series units, gain, DC ratio and offset per sample
+cocgain montecarlo: gain, DC ratio and offset per sample, and for x16 against sixteen series units
 .include $ROOT/design/cocgain_wired.spice
 
 VDD vdd 0 {vdd}
@@ -22,6 +22,7 @@ XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
 RADC vout adc 500
 CADC adc 0 4p
 
+* ONLY cocgain
 * COMPARISON AMPLIFIER, same core with R_B as sixteen series units
 RPADS pin svin 100
 RCMS vcmsrc svcm 1k
@@ -34,6 +35,10 @@ RWINNS sinn_tap sinn 2
 CWTAPS sinn_tap 0 20f
 RADCS svout sadc 500
 CADCS sadc 0 4p
+.save v(svout) v(sinn_tap) v(snet_vout) v(snet_vin)
+* END ONLY cocgain
+
+.save v(vout) v(pin) v(xdut.xcore.inp) v(xdut.inn) v(xdut.inn_tap) v(xdut.net_vout) v(xdut.net_vin)
 
 .control
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
@@ -47,21 +52,27 @@ print offset_mv
 alter VSIG dc = 0.68
 op
 let ratio_vv = (v(xdut.inn_tap)-v(xdut.net_vout))/(v(xdut.net_vin)-v(xdut.inn_tap))
+print ratio_vv
+* ONLY cocgain
 let ratio_series16_vv = (v(sinn_tap)-v(snet_vout))/(v(snet_vin)-v(sinn_tap))
-print ratio_vv ratio_series16_vv
+print ratio_series16_vv
+* END ONLY cocgain
 alter VSIG dc = 0.7
 
-* Gain of both over two whole periods, 1 ms to 3 ms
+* Gain over two whole periods, 1 ms to 3 ms
 tran 1u 3m 0 1u
-linearize v(vout) v(svout) v(pin)
+linearize
 let ts = time[1000,2999]
 let w = 2*pi*1e3
 let vi = v(pin)[1000,2999]
 let hi = mean(vi*cos(w*ts))+j(mean(vi*sin(w*ts)))
 let vo = v(vout)[1000,2999]
 let gain_vv = mag((mean(vo*cos(w*ts))+j(mean(vo*sin(w*ts))))/hi)
+print gain_vv
+* ONLY cocgain
 let vo = v(svout)[1000,2999]
 let gain_series16_vv = mag((mean(vo*cos(w*ts))+j(mean(vo*sin(w*ts))))/hi)
-print gain_vv gain_series16_vv
+print gain_series16_vv
+* END ONLY cocgain
 .endc
 .end

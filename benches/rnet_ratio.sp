@@ -1,11 +1,13 @@
 cocgain_rnet ratio: R_B / R_A at DC, terminals held at the macro's operating point
 .include $ROOT/design/cocgain_rnet.spice
 
+.param gain_nominal=16
+
 * TERMINALS
-* vsum sits at the 0.7 V common mode, vin 10 mV above it and vout 160 mV below
+* vsum sits at the 0.7 V common mode, vin 10 mV above it and vout the gain times that below
 VSUM vsum 0 0.7
 VIN vin 0 0.71
-VOUT vout 0 0.54
+VOUT vout 0 {0.7-0.01*gain_nominal}
 
 XDUT vin vsum vout 0 cocgain_rnet
 

@@ -1,6 +1,8 @@
 cocgain supply_dip: recovery of vout after dips of the supply while the macro runs
 .include $ROOT/design/cocgain_wired.spice
 
+.param gain_nominal=16
+
 * SUPPLY
 * Three dips with 100 ns edges, each followed by 60 us of recovery: to 0.6 vdd for 2 us at 40 us,
 * to 0.6 vdd for 200 ns at 110 us, and to 0.4 vdd for 100 ns at 180 us.
@@ -25,7 +27,7 @@ VBACK2 back2 0 {t2+2*edge+200n}
 VBACK3 back3 0 {t3+2*edge+100n}
 
 * INPUT PIN, held so that vout settles near 0.9 V
-VSIG pin 0 0.6875
+VSIG pin 0 {0.7-0.2/gain_nominal}
 RPAD pin vin 100
 
 * COMMON MODE

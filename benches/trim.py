@@ -9,8 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "design"))
+
 from trim.cocgain_trim import TrimError, find_code  # noqa: E402
 from spice_session import Ngspice, SimulationError  # noqa: E402
+from family import macro  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -28,7 +31,7 @@ RUNNING_FRACTION = 0.5
 DECK = """cocgain trim
 .include "{header}"
 .include "{netlist}"
-.include "{root}/design/cocgain_wired.spice"
+.include "{root}/{wired}"
 
 VDD vdd 0 {{vdd}}
 
@@ -38,7 +41,7 @@ RCM vcmsrc vcm 1k
 RPAD vcm vin 100
 
 {trim_pins}
-XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 cocgain
+XDUT vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd 0 {name}
 RADC vout adc 500
 CADC adc 0 4p
 {nodesets}
@@ -77,9 +80,10 @@ def running_threshold(temp):
 
 
 class Bench:
-    def __init__(self, spice, folder):
+    def __init__(self, spice, folder, name="cocgain"):
         self.spice = spice
         self.folder = Path(folder)
+        self.macro = macro(name)
         pins = []
         for bit in range(BITS - 1, -1, -1):
             pins.append(f"ET{bit} t{bit} 0 vdd 0 0")
@@ -90,7 +94,8 @@ class Bench:
 
     def load(self, lines):
         deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                           root=ROOT, trim_pins=self.trim_pins, nodesets="\n".join(lines))
+                           root=ROOT, wired=self.macro.wired, name=self.macro.name,
+                           trim_pins=self.trim_pins, nodesets="\n".join(lines))
         path = self.folder / "trim.sp"
         path.write_text(deck)
         self.spice.command(f"source {path}")
@@ -169,12 +174,15 @@ class Bench:
 
 
 def main():
+    if len(sys.argv) != 2:
+        print("trim bench: give the macro's name, such as cocgain", file=sys.stderr)
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     with open(folder / "ngspice.log", "w") as log:
         try:
             spice = Ngspice(log)
-            bench = Bench(spice, folder)
+            bench = Bench(spice, folder, sys.argv[1])
             bench.warm_start()
             native = bench.offset_mv()
             vcm = bench.vcm()

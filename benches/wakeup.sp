@@ -1,6 +1,8 @@
 cocgain wakeup: en rising to vout within half an LSB, after en was low for low_s
 .include $ROOT/design/cocgain_wired.spice
 
+.param gain_nominal=16
+
 * SUPPLY RAMP over 1 us
 * With powerup = 0 the macro runs from the ramp until en falls at 40 us. With powerup = 1, en is
 * low from the start, so the supply comes up in power-down.
@@ -20,7 +22,7 @@ VEN endrive 0 pwl(0 0 {ramp} {high} {t_edge+1n} {high} {t_edge+2n} 0 {t_rise} 0 
 REN endrive en 1k
 
 * INPUT PIN, held so that vout settles near 0.9 V
-VSIG pin 0 0.6875
+VSIG pin 0 {0.7-0.2/gain_nominal}
 RPAD pin vin 100
 
 * COMMON MODE

@@ -15,6 +15,22 @@ RWINN inn_tap inn 10.05
 CWTAP inn_tap vss 11.1f
 .ends cocgain
 
+* cocgain with the inn wire opened between inn and ret, for the loop-gain bench
+.subckt cocgain_open vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss inn ret
+XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn cocgain_core
+XNET array_vin inn_tap array_vout vss cocgain_rnet
+
+* Array buses, from the drawn geometry of the network's layout. Extraction gives capacitance
+* only, so their resistance stands here.
+RBUSA net_vin array_vin 0.62
+RBUSB array_vout net_vout 5.6
+
+* Wire from the array's R_A / R_B junction to the op-amp input. The loop-gain bench breaks
+* the loop here, and the Monte Carlo bench swaps the network, so both stay outside the core.
+RWINN inn_tap ret 10.05
+CWTAP inn_tap vss 11.1f
+.ends cocgain_open
+
 .subckt cocgain_core vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn
 XBIAS pbias en vdd vss cocgain_bias
 XAMP inp inn out outa outb pbias vdd vss cocgain_opamp

@@ -1,27 +1,24 @@
-"""Writes design/cocgain_wired.spice, the macro as the benches see it: the blocks of
-design/cocgain.spice with the wires between them taken from the drawn top level. Capacitance
-comes from extraction (the whole macro less its blocks, each extracted alone) and resistance
-from the straps that layout/cocgain.tcl records. Run by make wires after make layout."""
+"""Writes design/MACRO_wired.spice for each macro of the family, the macro as the benches see it:
+the blocks of design/MACRO.spice with the wires between them taken from the drawn top level.
+Capacitance comes from extraction (the whole macro less its blocks, each extracted alone) and
+resistance from the straps that the top-level script records. Run by make wires after make
+extract."""
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
 from deck_currents import logical_lines  # noqa: E402
-TOP = ROOT / "design" / "cocgain.spice"
-WIRED = ROOT / "design" / "cocgain_wired.spice"
-STRAPS = ROOT / "build" / "layout" / "cocgain.straps"
+from family import MACROS  # noqa: E402
+DESIGN = ROOT / "design"
+LAYOUT = ROOT / "build" / "layout"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # Typical sheet resistance per square and resistance per cut, from the kit's Magic technology
 # file (extract section), in Ohm
 SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
 CUT = {"metal1-metal2": 4.5, "metal2-metal3": 3.41, "metal3-metal4": 3.41}
-
-# Buses inside the drawn array, computed from its own script's geometry (design notes, Array
-# layout). Extraction gives capacitance only, so they stand beside the array.
-ARRAY_BUS_VIN = 0.62
-ARRAY_BUS_VOUT = 5.6
 
 
 class WireError(Exception):
@@ -69,11 +66,11 @@ def net_capacitance(path, cell):
     return cells[cell]["ports"], total
 
 
-def top_wiring_capacitance():
+def top_wiring_capacitance(name):
     """Capacitance that the top level adds to each of its nets: the whole macro extracted, less
     what each block carries on the ports that the net joins when extracted alone."""
-    design = subcircuits(TOP.read_text())["cocgain"]
-    _, whole = net_capacitance(EXTRACTED / "cocgain.spice", "cocgain")
+    design = subcircuits((DESIGN / f"{name}.spice").read_text())[name]
+    _, whole = net_capacitance(EXTRACTED / f"{name}.spice", name)
     added = dict(whole)
     for words in design["lines"]:
         nets, block = words[1:-1], words[-1]
@@ -85,13 +82,13 @@ def top_wiring_capacitance():
     return added
 
 
-def strap_resistance():
+def strap_resistance(straps):
     """Series resistance of each recorded branch (NET/BRANCH), summed over its segments and via
     stacks. A branch is drawn as one chain from a pin or block port to another."""
-    if not STRAPS.is_file():
-        raise WireError(f"{STRAPS}: missing (make layout writes it)")
+    if not straps.is_file():
+        raise WireError(f"{straps}: missing (make layout writes it)")
     paths = {}
-    for number, line in enumerate(STRAPS.read_text().splitlines(), start=1):
+    for number, line in enumerate(straps.read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
@@ -106,16 +103,14 @@ def strap_resistance():
                 raise ValueError
             path = f"{net}/{branch}"
         except (KeyError, ValueError, ZeroDivisionError):
-            raise WireError(f"{STRAPS}: line {number} unreadable: {line}") from None
+            raise WireError(f"{straps}: line {number} unreadable: {line}") from None
         paths[path] = paths.get(path, 0.0) + ohms
     return paths
 
 
-TEMPLATE = """* Written by design/make_wires.py from the drawn top level (make wires); do not edit
-* cocgain: x16 inverting amplifier as the benches see it, the blocks with the wires between them
-.subckt cocgain vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss
-XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn cocgain_core
-XNET array_vin inn_tap array_vout vss cocgain_rnet
+# The macro's network with its buses and the wire to inn, which the loop bench opens at ret
+NETWORK = """XCORE vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn {name}_core
+XNET array_vin inn_tap array_vout vss {network}
 
 * Array buses, from the drawn geometry of the network's layout. Extraction gives capacitance
 * only, so their resistance stands here.
@@ -124,15 +119,24 @@ RBUSB array_vout net_vout {bus_vout}
 
 * Wire from the array's R_A / R_B junction to the op-amp input. The loop-gain bench breaks
 * the loop here, and the Monte Carlo bench swaps the network, so both stay outside the core.
-RWINN inn_tap inn {inn}
+RWINN inn_tap {ret} {inn}
 CWTAP inn_tap vss {c_inn}
-.ends cocgain
+"""
 
-.subckt cocgain_core vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn
+TEMPLATE = """* Written by design/make_wires.py from the drawn top level (make wires); do not edit
+* {name}: x{gain} inverting amplifier as the benches see it, the blocks with the wires between them
+.subckt {name} vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss
+{closed}.ends {name}
+
+* {name} with the inn wire opened between inn and ret, for the loop-gain bench
+.subckt {name}_open vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss inn ret
+{opened}.ends {name}_open
+
+.subckt {name}_core vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss net_vin inn_tap net_vout inn
 XBIAS pbias en vdd vss cocgain_bias
 XAMP inp inn out outa outb pbias vdd vss cocgain_opamp
 XDAC trim4 trim3 trim2 trim1 trim0 en outa outb inp pbias vdd vss cocgain_trimdac
-
+{compensation}
 * WIRE LOADS
 * Strap resistance from the top level's geometry and capacitance from its extraction. R_B's end
 * meets the op-amp's out at the output device, so RWOUT lies outside the loop.
@@ -146,7 +150,7 @@ CWOUT out vss {c_vout}
 CWOUTA outa vss {c_outa}
 CWOUTB outb vss {c_outb}
 CWPB pbias vss {c_pbias}
-.ends cocgain_core
+.ends {name}_core
 """
 
 
@@ -160,32 +164,42 @@ def femtofarads(value):
     return f"{value * 1e15:.1f}f"
 
 
-def netlist():
-    resistance = strap_resistance()
-    capacitance = top_wiring_capacitance()
+def netlist(macro):
+    straps = LAYOUT / f"{macro.name}.straps"
+    resistance = strap_resistance(straps)
+    capacitance = top_wiring_capacitance(macro.name)
     # Each wire of the benches' netlist is the series chain of these branches
     chains = {"vin": ["vin/pin"], "feedback": ["vout/rb"], "output": ["vout/pin"],
               "vcm": ["vcm/pin", "vcm/amp"], "inn": ["inn/-"]}
     missing = [path for chain in chains.values() for path in chain if path not in resistance]
     if missing:
-        raise WireError(f"{STRAPS}: no straps recorded for {', '.join(missing)}")
+        raise WireError(f"{straps}: no straps recorded for {', '.join(missing)}")
     nets = ["vin", "vcm", "vout", "inn", "outa", "outb", "pbias"]
     absent = [net for net in nets if net not in capacitance]
     if absent:
-        raise WireError(f"{EXTRACTED / 'cocgain.spice'}: no capacitance on {', '.join(absent)}")
+        raise WireError(f"{EXTRACTED / (macro.name + '.spice')}: no capacitance on {', '.join(absent)}")
     values = {key: ohms(sum(resistance[path] for path in chain)) for key, chain in chains.items()}
     values.update({f"c_{net}": femtofarads(capacitance[net]) for net in nets})
-    return TEMPLATE.format(bus_vin=ARRAY_BUS_VIN, bus_vout=ARRAY_BUS_VOUT, **values)
+    network = {key: values[key] for key in ("inn", "c_inn")}
+    network.update(name=macro.name, network=macro.network, bus_vin=macro.bus_vin, bus_vout=macro.bus_vout)
+    compensation = ""
+    if macro.compensation:
+        compensation = f"XCOMP outb out vss {macro.compensation}\n"
+    return TEMPLATE.format(name=macro.name, gain=macro.gain, compensation=compensation,
+                           closed=NETWORK.format(ret="inn", **network),
+                           opened=NETWORK.format(ret="ret", **network), **values)
 
 
 def main():
-    try:
-        text = netlist()
-    except WireError as error:
-        print(f"make_wires: {error}", file=sys.stderr)
-        return 1
-    WIRED.write_text(text)
-    print(f"wrote {WIRED}")
+    for macro in MACROS.values():
+        try:
+            text = netlist(macro)
+        except WireError as error:
+            print(f"make_wires: {error}", file=sys.stderr)
+            return 1
+        wired = ROOT / macro.wired
+        wired.write_text(text)
+        print(f"wrote {wired}")
     return 0
 
 

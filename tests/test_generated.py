@@ -1,6 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -31,12 +33,14 @@ def test_trimdac_weights_are_binary():
         assert len(sinks) == 2 ** bit
 
 
-def test_loop_bench_wires_the_array_as_the_top_level_does():
-    # The loop bench copies the top level's network instance so that it can break the loop
-    def wiring(text):
-        return sorted(line for line in text.splitlines() if line.startswith(("XNET ", "RBUS", "RWINN ", "CWTAP ")))
-    top = (ROOT / "design/cocgain_wired.spice").read_text().split(".ends cocgain\n")[0]
-    bench = (ROOT / "benches/loop.sp").read_text()
-    normalise = [line.replace(" vss ", " 0 ").replace("inn_tap inn ", "inn_tap ret ") for line in wiring(top)]
-    assert wiring(bench) == sorted(normalise)
-    assert len(normalise) == 5
+@pytest.mark.parametrize("name", ["cocgain", "cocgain_x4", "cocgain_x9"])
+def test_opened_macro_differs_from_the_macro_only_at_ret(name):
+    # The loop bench breaks the loop in the _open copy, so it must hold the same network and wires
+    text = (ROOT / f"design/{name}_wired.spice").read_text()
+
+    def body(cell):
+        inside = text.split(f".subckt {cell} ")[1].split(f".ends {cell}\n")[0]
+        return [line for line in inside.splitlines()[1:] if line and not line.startswith("*")]
+    closed, opened = body(name), body(f"{name}_open")
+    assert [line.replace("inn_tap ret ", "inn_tap inn ") for line in opened] == closed
+    assert sum(line.startswith("RWINN inn_tap ret ") for line in opened) == 1

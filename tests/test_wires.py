@@ -10,26 +10,30 @@ spec = importlib.util.spec_from_file_location("make_wires", ROOT / "design" / "m
 make_wires = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(make_wires)
 WireError = make_wires.WireError
+MACROS = list(make_wires.MACROS.values())
+NAMES = [macro.name for macro in MACROS]
 
 
-def test_wired_netlist_matches_the_drawn_top_level():
-    assert make_wires.netlist() == make_wires.WIRED.read_text()
+@pytest.mark.parametrize("macro", MACROS, ids=NAMES)
+def test_wired_netlist_matches_the_drawn_top_level(macro):
+    assert make_wires.netlist(macro) == (ROOT / macro.wired).read_text()
 
 
-def test_vin_path_within_its_budget():
+@pytest.mark.parametrize("macro", MACROS, ids=NAMES)
+def test_vin_path_within_its_budget(macro):
     # 9 Ohm from the vin pin to the R_A units, the array's own bus included
-    vin = make_wires.strap_resistance()["vin/pin"] + make_wires.ARRAY_BUS_VIN
+    vin = make_wires.strap_resistance(make_wires.LAYOUT / f"{macro.name}.straps")["vin/pin"] + macro.bus_vin
     assert 0 < vin <= 9.0
 
 
-def test_added_wiring_on_inn_within_its_budget():
-    assert 0 < make_wires.top_wiring_capacitance()["inn"] <= 50e-15
+@pytest.mark.parametrize("name", NAMES)
+def test_added_wiring_on_inn_within_its_budget(name):
+    assert 0 < make_wires.top_wiring_capacitance(name)["inn"] <= 50e-15
 
 
 # STRAPS
-def test_strap_resistance_of_known_segments(monkeypatch):
-    monkeypatch.setattr(make_wires, "STRAPS", CASES / "wires_straps.txt")
-    paths = make_wires.strap_resistance()
+def test_strap_resistance_of_known_segments():
+    paths = make_wires.strap_resistance(CASES / "wires_straps.txt")
     assert paths["vin/pin"] == pytest.approx(0.047 * 10 + 3.41 / 10 + 0.125 * 10)
     assert paths["vout/rb"] == pytest.approx(0.047 * 50 + 3.41 / 4)
     assert set(paths) == {"vin/pin", "vout/rb"}
@@ -43,18 +47,16 @@ def test_strap_resistance_of_known_segments(monkeypatch):
     "via vin pin metal2-metal3 two",
     "wire vin pin metal3 20 2",
 ])
-def test_garbled_strap_is_rejected(tmp_path, monkeypatch, line):
+def test_garbled_strap_is_rejected(tmp_path, line):
     straps = tmp_path / "cocgain.straps"
     straps.write_text((CASES / "wires_straps.txt").read_text() + line + "\n")
-    monkeypatch.setattr(make_wires, "STRAPS", straps)
     with pytest.raises(WireError, match="unreadable"):
-        make_wires.strap_resistance()
+        make_wires.strap_resistance(straps)
 
 
-def test_missing_straps_are_rejected(tmp_path, monkeypatch):
-    monkeypatch.setattr(make_wires, "STRAPS", tmp_path / "cocgain.straps")
+def test_missing_straps_are_rejected(tmp_path):
     with pytest.raises(WireError, match="missing"):
-        make_wires.strap_resistance()
+        make_wires.strap_resistance(tmp_path / "cocgain.straps")
 
 
 # CAPACITANCE
@@ -69,11 +71,12 @@ def test_capacitance_counts_coupling_on_both_nets():
 def test_added_capacitance_is_the_whole_less_the_block(tmp_path, monkeypatch):
     (tmp_path / "cocgain.spice").write_text((CASES / "wires_whole.spice").read_text().replace("top", "cocgain"))
     (tmp_path / "inner.spice").write_text((CASES / "wires_block.spice").read_text())
-    design = tmp_path / "design.spice"
-    design.write_text(".subckt cocgain a b vss\nX0 a b vss inner\n.ends cocgain\n")
+    design = tmp_path / "design"
+    design.mkdir()
+    (design / "cocgain.spice").write_text(".subckt cocgain a b vss\nX0 a b vss inner\n.ends cocgain\n")
     monkeypatch.setattr(make_wires, "EXTRACTED", tmp_path)
-    monkeypatch.setattr(make_wires, "TOP", design)
-    added = make_wires.top_wiring_capacitance()
+    monkeypatch.setattr(make_wires, "DESIGN", design)
+    added = make_wires.top_wiring_capacitance("cocgain")
     assert added["a"] == pytest.approx(3e-15)
     assert added["b"] == pytest.approx(2e-15)
 

@@ -1,0 +1,8 @@
+* cocgain_x4: x4 inverting amplifier, the drawn top level's blocks and their connections
+.subckt cocgain_x4 vin vcm vout trim4 trim3 trim2 trim1 trim0 en vdd vss
+XBIAS pbias en vdd vss cocgain_bias
+XAMP vcm inn vout outa outb pbias vdd vss cocgain_opamp
+XCOMP outb vout vss cocgain_comp_x4
+XDAC trim4 trim3 trim2 trim1 trim0 en outa outb vcm pbias vdd vss cocgain_trimdac
+XNET vin inn vout vss cocgain_rnet_x4
+.ends cocgain_x4
