@@ -75,10 +75,13 @@ datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_datasheet.py
 
-# The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py
+# The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py. One script,
+# layout/cocgain_comp.tcl, draws both compensation blocks.
+LAYOUT_CELLS := $(filter-out cocgain_comp,$(basename $(notdir $(wildcard layout/*.tcl)))) \
+	cocgain_comp_x4 cocgain_comp_x9
 pictures: layout
-	for script in $(wildcard layout/*.tcl); do \
-		$(PYTHON_EXE) doc/plot_layout.py $$(basename $$script .tcl) || exit 1; \
+	for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; \
 	done
 
 # The limits files are included by the configurations, not run on their own. The macro runs

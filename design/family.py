@@ -21,8 +21,8 @@ class Macro:
 
 MACROS = {macro.name: macro for macro in (
     Macro("cocgain", 16, "cocgain_rnet", None, 0.62, 5.6),
-    Macro("cocgain_x4", 4, "cocgain_rnet_x4", "cocgain_comp_x4", 0.62, 5.6),
-    Macro("cocgain_x9", 9, "cocgain_rnet_x9", "cocgain_comp_x9", 0.62, 5.6),
+    Macro("cocgain_x4", 4, "cocgain_rnet_x4", "cocgain_comp_x4", 0.75, 3.3),
+    Macro("cocgain_x9", 9, "cocgain_rnet_x9", "cocgain_comp_x9", 0.65, 12.6),
 )}
 
 
