@@ -59,18 +59,18 @@ print ratio_series16_vv
 * END ONLY cocgain
 alter VSIG dc = 0.7
 
-* Gain over two whole periods, 1 ms to 3 ms
-tran 1u 3m 0 1u
+* Gain over one whole period after 200 us, which is hundreds of the loop's time constants
+tran 1u 1.2m 0 1u
 linearize
-let ts = time[1000,2999]
+let ts = time[200,1199]
 let w = 2*pi*1e3
-let vi = v(pin)[1000,2999]
+let vi = v(pin)[200,1199]
 let hi = mean(vi*cos(w*ts))+j(mean(vi*sin(w*ts)))
-let vo = v(vout)[1000,2999]
+let vo = v(vout)[200,1199]
 let gain_vv = mag((mean(vo*cos(w*ts))+j(mean(vo*sin(w*ts))))/hi)
 print gain_vv
 * ONLY cocgain
-let vo = v(svout)[1000,2999]
+let vo = v(svout)[200,1199]
 let gain_series16_vv = mag((mean(vo*cos(w*ts))+j(mean(vo*sin(w*ts))))/hi)
 print gain_series16_vv
 * END ONLY cocgain

@@ -32,7 +32,13 @@ CADC adc 0 4p
 .control
 op
 let tstop = v(ramp)+60u
-tran 10n $&tstop 0 20n uic
+
+* Steps of at most 20 ns, and of 100 ns under a millisecond ramp, whose slope is 500 times lower
+let tmax = 20n
+if v(ramp) > 100u
+  let tmax = 100n
+end
+tran 10n $&tstop 0 $&tmax uic
 let ramp_s = v(ramp)[0]
 let tstop = time[length(time)-1]
 

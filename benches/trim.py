@@ -115,12 +115,21 @@ class Bench:
                                   f"{level * 1e3:.2f} mV against {running_threshold(temp) * 1e3:.2f} mV")
 
     def warm_start(self):
-        """Starts the macro from zero in a transient at the trim point, then reloads the deck with
-        that running state as nodesets, so that no operating point needs gmin stepping."""
+        """Finds the running state at the trim point, then reloads the deck with it as nodesets, so
+        that no later operating point needs gmin stepping. An operating point with stepping finds
+        it in a fraction of the time of a start-up transient, which stands in when that point is
+        not the running one."""
         self.settle(TRIM_TEMP, TRIM_VDD)
         self.set_code(START_CODE)
-        self.spice.command(f"tran 20n {START_TIME} 0 20n uic")
-        self.check_running(TRIM_TEMP, "start-up transient")
+        stepped = self.spice.stepped_commands
+        self.spice.command("op")
+        try:
+            self.check_running(TRIM_TEMP, "first operating point")
+        except SimulationError:
+            self.spice.command(f"tran 20n {START_TIME} 0 20n uic")
+            self.check_running(TRIM_TEMP, "start-up transient")
+        # Stepping on the way to the running state is not counted
+        self.spice.stepped_commands = stepped
         started = self.spice.value("v(vout)")
         state = self.folder / "running.ic"
         self.spice.command(f"wrnodev {state}")
@@ -130,7 +139,7 @@ class Bench:
         self.write_code(START_CODE)
         # The reloaded deck must hold the same sample and the same state as the transient
         if abs(self.spice.value("v(vout)") - started) > 1e-3:
-            raise SimulationError(f"vout moved from {started:.6f} V after the start-up transient to "
+            raise SimulationError(f"vout moved from {started:.6f} V in the running state to "
                                   f"{self.spice.value('v(vout)'):.6f} V at the first operating point")
 
     def write_code(self, code):
