@@ -461,3 +461,123 @@ Testbenches
   have its model and terminal nets. ngspice gives a MOSFET's ``id`` in its conducting direction,
   so a finger drawn with drain and source swapped adds with the same sign (found by a test, in
   which the first cut's sign change cancelled the two fingers).
+
+The x4 and x9 family
+--------------------
+
+cocgain_x4 and cocgain_x9 reuse the bias, the op-amp and the DAC of cocgain. Each has its own
+equal-area array of the same unit (res_high_po_2p85, l = 170) and a compensation block beside the
+op-amp. ``design/family.py`` holds what sets the three macros apart: gain, array, compensation
+block and the array's bus resistance.
+
+Compensation
+^^^^^^^^^^^^
+
+- **The x16 op-amp alone (review finding E2).** With its own 2.7 pF, the x4 and x9 loops read
+  23.6 and 47.9 deg at ff_hot, and 33.0 deg (x4) at tt, by double injection with the extracted
+  x16 blocks and schematic arrays. The crossover of the x4 loop lies at 2.46 MHz against 0.88 MHz
+  for x16.
+- **A branch beside the op-amp.** Each compensation block is a series res_high_po and MIM branch
+  from the op-amp's out to outb, in parallel with the op-amp's own Rz and Cc, so the op-amp keeps
+  its layout and its ports. Schematic trials at four corners (x16 blocks extracted):
+
+  ====  =============================  ===============  ===============  ==================
+  Gain  Branch                         PM ff_hot (deg)  PM ss_cold       Loop crossover
+                                                                          ss_cold (kHz)
+  ====  =============================  ===============  ===============  ==================
+  x4    2 MIM units, Rz l = 17 um      56.7             69.0             695
+  x4    2 MIM units, Rz l = 45 um      60.1             72.3             698
+  x4    3 units of 32 x 32, l = 30     61.8             73.0             624
+  x4    3 MIM units, Rz l = 17 um      64.4             74.3             531
+  x4    3 MIM units, Rz l = 26 um      65.9             75.7             532
+  x9    1 MIM unit, Rz l = 16.5 um     65.9             75.0             530
+  x9    1 MIM unit, Rz l = 34 um       66.6             75.6             530
+  ====  =============================  ===============  ===============  ==================
+
+  A MIM unit is the op-amp's Cc unit, w = l = 36 um (2.7 pF). Two units keep x4 at 60 deg at
+  ff_hot on the schematic, with nothing left for the drawn top level, so x4 takes three units
+  and Rz l = 26 um (10.8 pF in all). x9 takes one unit with the op-amp's own Rz, so both branches
+  share one time constant. The closed-loop bandwidth at ss_cold is then 751 kHz (x4) and 739 kHz
+  (x9) on the schematic, against 500 kHz.
+
+Arrays
+^^^^^^
+
+- **Rows.** x4 is one row D A B B A D, whose centroids coincide. x9 has three units a side, and
+  no single row of three A and three B units can share one centroid. Two rows of three units
+  leave a third of the row pitch (about 60 um) between the centroids, across the units. We drew
+  one row D A B B A A B D, which leaves a third of the column pitch instead:
+
+  =========================================  ===================================
+  Centroid of the A units (columns 1, 4, 5)  13.267 um from the row's west end
+  Centroid of the B units (columns 2, 3, 6)  14.593 um
+  Offset                                     1.327 um, B on the pad segment's side
+  =========================================  ===================================
+
+- **x9 gradient residue.** To first order a linear gradient g of sheet resistance along the row
+  moves theta by g (x_B - x_A). That is 13.3 ppm (0.0013%) for a gradient of 1%/mm. A small
+  ngspice network of ideal resistors at the extracted tt values, each unit scaled by its
+  column's position, read 13.15 ppm with the pad segment held and 16.6 ppm with the pad segment
+  following the gradient from its place 18.9 um east of the row's centre, and ten times that at
+  10%/mm. The A and B units have the same second moment about the row's centre (46.2 um2), so a
+  quadratic gradient leaves -0.008 ppm per 1%/mm2 (0.057 ppm with the pad segment). The residue
+  at 1%/mm is about a 57th of the ratio's mismatch sigma at x9 (0.076%).
+- **Pad segments.** R_B' = G (R_A + 105 Ohm) plus the loop gain's share (5 / A0 and 10 / A0)
+  gives l = 2.9 um (x4) and 8.3 um (x9). With the x16 blocks extracted, the schematic gain read
+  3.996 to 4.007 and 8.985 to 9.025 V/V over the four corners, and the extracted arrays read the
+  schematic's ratio at every corner, so the lengths stand.
+- **Buses.** Computed as for x16 (Array layout), each R_A branch carrying its share:
+
+  ==========  ==========  ==========  ======================================================
+  Array       R_A path    R_B path    Largest part
+  ==========  ==========  ==========  ======================================================
+  x4          0.75 Ohm    3.3 Ohm     string and the pad segment's foot, 2.30 Ohm
+  x9          0.65 Ohm    12.6 Ohm    metal 2 return over the last dummy, 8.0 Ohm, +0.021%
+  ==========  ==========  ==========  ======================================================
+
+  An odd string ends at the top of the row, so the x9 array brings R_B's end back down on metal
+  2 over the last dummy to the pad segment's foot. The pad segment and the vout port then stay at
+  the vsum end, as in x16.
+- **One script for the three arrays.** ``layout/cocgain_rnet.tcl`` draws every array from its
+  row order through one procedure. The x16 cell, its GDS and its extraction came out
+  identical to those of the former script.
+
+Benches for three macros
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The decks in benches/ are written for cocgain. ``benches/variant.py`` (``make benches``) writes
+each macro's copy into build/benches/MACRO/: the includes and cell names become the macro's, the
+``gain_nominal`` parameter takes its gain (the input levels of the acquisition, distortion,
+wake-up and supply-dip decks, and the array's vout level in the ratio deck), and the lines
+between ``* ONLY cocgain`` and ``* END ONLY cocgain`` are left out (the series comparison network
+of the Monte Carlo deck). Each macro's configuration includes ``signoff/family/macro.toml``, which
+holds the decks and the own rows, and sets ``macro``, which chooses the decks. The command
+benches take the macro's name. The loop bench breaks the loop in ``MACRO_open``, a copy of the
+macro with its inn wire opened, written by ``design/make_wires.py`` beside the macro itself.
+
+- **Monte Carlo plots.** The first split of the Monte Carlo deck linearised the equal-area output
+  and then the comparison's, but a second ``linearize`` works on the plot of the first, which
+  holds neither vector. Fix: the deck saves only the nodes it reads and linearises the whole
+  transient once.
+
+CI time
+^^^^^^^
+
+- **Trim bench.** One run took 11.0 s alone at tt: 6.3 s in two loads of the deck (parsing and
+  setting up 314 kit devices with their mismatch, 2.5 s each), 3.2 s in the 40 us start-up
+  transient, 1.0 s in 17 operating points and 0.6 s in the held sweep. An operating point with
+  gmin stepping finds the running state in 0.8 s at tt and ss_cold (sixteen runs over the four
+  corners, every one running). The bench now starts from that point and keeps the transient for
+  the case where it is not the running state. A run then takes 7.8 s to 8.8 s alone, the codes
+  and offsets are unchanged, and the stepping on the way to the running state is not counted in
+  ``stepped_ops``. Loading the deck once only was not possible: ngspice starts every operating
+  point from its junction guesses, and only nodesets, which need a reload, start it from the
+  running state.
+- **Monte Carlo.** The gain is taken over one whole period after 200 us instead of two after
+  1 ms, which is hundreds of the loop's time constants. Over two samples at tt every figure
+  agreed with the longer transient to the printed digits.
+- **Start-up.** The 1 ms supply ramp runs with 100 ns steps instead of 20 ns. Its figures at tt
+  (reference and output settling times) agreed with the 20 ns run to the printed digits.
+- **Supply rejection.** The 1 MHz transients take most of the bench (about 30 of 50 s at tt).
+  A 2 ns step in place of 1 ns saved 10% and moved the figures by up to 0.02 dB, so the bench
+  was left as it was.
