@@ -17,8 +17,8 @@ unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # Each leaf script writes its cell, the generated device cells and the GDS into build/layout.
-# layout/cocgain.tcl runs last, because it places the built blocks; it writes the macro's GDS
-# into build/gds and its LEF into build/lef.
+# layout/cocgain.tcl runs last, because it places the built blocks. It draws the three macros
+# and writes each one's GDS into build/gds and its LEF into build/lef.
 LEAF_SCRIPTS := $(filter-out layout/cocgain.tcl,$(wildcard layout/*.tcl))
 layout:
 	mkdir -p build/layout build/gds build/lef
@@ -51,11 +51,13 @@ sigma: layout benches
 	mkdir -p build/records
 	$(PYTHON) benches/sigma_ratio.py build/signoff/cocgain.sim.montecarlo/spec/montecarlo | tee build/records/sigma_ratio.txt
 
-# The wire loads that the benches use, written into design/cocgain_wired.spice from the drawn top
-# level: its extraction less each block's own, and the straps that its script records
+# The wire loads that the benches use, written into each macro's design/MACRO_wired.spice from its
+# drawn top level: its extraction less each block's own, and the straps that its script records
 extract: layout
-	signoff extract signoff/cocgain_top.toml cocgain
-	for block in bias opamp trimdac rnet; do \
+	for macro in cocgain cocgain_x4 cocgain_x9; do \
+		signoff extract signoff/$${macro}_top.toml $$macro || exit 1; \
+	done
+	for block in bias opamp trimdac rnet rnet_x4 rnet_x9 comp_x4 comp_x9; do \
 		signoff extract signoff/cocgain_$$block.toml cocgain_$$block || exit 1; \
 	done
 
@@ -76,21 +78,20 @@ datasheet:
 	$(PYTHON) doc/plot_datasheet.py
 
 # The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py. One script,
-# layout/cocgain_comp.tcl, draws both compensation blocks.
+# layout/cocgain_comp.tcl, draws both compensation blocks, and layout/cocgain.tcl all three macros.
 LAYOUT_CELLS := $(filter-out cocgain_comp,$(basename $(notdir $(wildcard layout/*.tcl)))) \
-	cocgain_comp_x4 cocgain_comp_x9
+	cocgain_comp_x4 cocgain_comp_x9 cocgain_x4 cocgain_x9
 pictures: layout
 	for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; \
 	done
 
-# The limits files are included by the configurations, not run on their own. The configurations
-# run side by side, the three macros first because they take longest. The verdicts are printed
-# afterwards with each run's wall and CPU time, x16's last.
-MACRO_CONFIGS := $(CONFIG) signoff/cocgain_x4.toml signoff/cocgain_x9.toml
-SIGNOFF_JOBS ?= 4
+# The limits files are included by the configurations, not run on their own. The macro runs
+# last, so that its verdict is the last line.
 signoff: layout model benches
-	tools/signoff_all.sh $(SIGNOFF_JOBS) $(MACRO_CONFIGS) $(filter-out %.limits.toml $(MACRO_CONFIGS),$(CONFIGS))
+	for config in $(filter-out %.limits.toml $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		signoff run $$config || exit 1; \
+	done
 
 test: unit signoff
 

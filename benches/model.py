@@ -128,8 +128,11 @@ def top_level():
     if not match:
         raise FitError(f"{TOP} has no {MACRO.name} subcircuit")
     body = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    core = re.search(rf"^\.subckt {name}_core (.*?)$(.*?)^\.ends {name}_core\b", text, re.M | re.S)
+    if not core:
+        raise FitError(f"{TOP} has no {MACRO.name}_core subcircuit")
     resistors = {}
-    for line in re.findall(r"^(R\w+ .*)$", text, re.M):
+    for line in re.findall(r"^(R\w+ .*)$", match.group(2) + core.group(2), re.M):
         fields = line.split()
         resistors[fields[0].upper()] = float(fields[3])
     for name in INPUT_WIRES + FEEDBACK_WIRES + OUTPUT_WIRES:

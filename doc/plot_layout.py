@@ -23,10 +23,10 @@ LAYERS = [
 ]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 LONG_SIDE_PX = 1400
-# The whole macro's GDS lies in build/gds. Its picture names only its pins, the labels of its
+# Each whole macro's GDS lies in build/gds. Its picture names only its pins, the labels of its
 # own cell, drawn as letters this high (um) outside its edges; the blocks' labels would cover
 # one another. PIN_LAYER holds the letters and is never written out.
-MACROS = {"cocgain": 3.0}
+MACROS = {"cocgain": 3.0, "cocgain_x4": 3.0, "cocgain_x9": 3.0}
 PIN_LAYER = (255, 5)
 
 

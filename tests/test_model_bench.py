@@ -156,6 +156,7 @@ def test_top_level_of_the_design():
     body, resistors = model.top_level()
     names = [line.split()[0] for line in body.splitlines()]
     assert "RWINN" not in names and {"XCORE", "XNET", "RBUSA", "RBUSB"} <= set(names)
+    # The opened copy for the loop bench repeats the macro's resistors
     listed = {line.split()[0]: float(line.split()[3]) for line in model.TOP.read_text().splitlines()
               if line.startswith("R")}
     assert resistors == listed
@@ -169,9 +170,10 @@ def test_top_level_of_the_design():
     (".ends cocgain\n", ".ends\n"),
 ])
 def test_top_level_garbled(tmp_path, monkeypatch, old, new):
+    # The first copy is the macro's own, the second the opened one of the loop bench
     text = model.TOP.read_text()
-    assert text.count(old) == 1
-    (tmp_path / "cocgain.spice").write_text(text.replace(old, new))
+    assert text.count(old) >= 1
+    (tmp_path / "cocgain.spice").write_text(text.replace(old, new, 1))
     monkeypatch.setattr(model, "TOP", tmp_path / "cocgain.spice")
     with pytest.raises(FitError):
         model.top_level()

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import shutil
 import subprocess
@@ -7,12 +8,21 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-VERILOG = ROOT / "verilog/cocgain.v"
-LEF = ROOT / "build/lef/cocgain.lef"
 SPICE = ROOT / "design/cocgain.spice"
 SUPPLY = ["vdd", "vss"]
 POWER_PINS = ["-DUSE_POWER_PINS"]
 DEFINES = pytest.mark.parametrize("defines", [[], POWER_PINS], ids=["bare", "power_pins"])
+
+spec = importlib.util.spec_from_file_location("family", ROOT / "design" / "family.py")
+family = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(family)
+NAMES = list(family.MACROS)
+MACROS = pytest.mark.parametrize("name", NAMES)
+
+
+def views(name):
+    """The macro's Verilog view, its LEF and its LVS netlist."""
+    return ROOT / f"verilog/{name}.v", ROOT / f"build/lef/{name}.lef", ROOT / f"design/{name}.spice"
 
 
 class ToolError(Exception):
@@ -50,8 +60,8 @@ def yosys_module(path, defines, folder, top="cocgain"):
     return modules[top]
 
 
-def verilog_ports(path, defines, folder):
-    return list(yosys_module(path, defines, folder)["ports"])
+def verilog_ports(path, defines, folder, top="cocgain"):
+    return list(yosys_module(path, defines, folder, top)["ports"])
 
 
 # LEF AND SPICE READERS
@@ -135,48 +145,65 @@ def bare(ports):
 
 
 # TOOLS READ THE VIEW CLEANLY
+@MACROS
 @DEFINES
-def test_iverilog_compiles_cleanly(tmp_path, defines):
-    run_tool(["iverilog", "-Wall", "-g2012", *defines, "-o", str(tmp_path / "cocgain.vvp"), str(VERILOG)])
+def test_iverilog_compiles_cleanly(tmp_path, name, defines):
+    verilog, _, _ = views(name)
+    run_tool(["iverilog", "-Wall", "-g2012", *defines, "-o", str(tmp_path / f"{name}.vvp"), str(verilog)])
 
 
+@MACROS
 @DEFINES
-def test_yosys_reads_cleanly(defines):
-    run_tool(["yosys", "-q", "-p", f"read_verilog -sv {' '.join(defines)} {VERILOG}; hierarchy -top cocgain"])
+def test_yosys_reads_cleanly(name, defines):
+    verilog, _, _ = views(name)
+    run_tool(["yosys", "-q", "-p", f"read_verilog -sv {' '.join(defines)} {verilog}; hierarchy -top {name}"])
 
 
+@MACROS
 @DEFINES
-def test_module_is_a_blackbox(tmp_path, defines):
-    attributes = yosys_module(VERILOG, defines, tmp_path)["attributes"]
+def test_module_is_a_blackbox(tmp_path, name, defines):
+    verilog, _, _ = views(name)
+    attributes = yosys_module(verilog, defines, tmp_path, name)["attributes"]
     assert int(attributes.get("blackbox", "0"), 2) == 1
 
 
 # PORTS AGAINST THE SUBCIRCUIT AND THE LEF
-def test_ports_match_the_subcircuit(tmp_path):
-    compare(verilog_ports(VERILOG, POWER_PINS, tmp_path), subckt_ports(SPICE, "cocgain"), VERILOG.name, SPICE.name)
+@MACROS
+def test_ports_match_the_subcircuit(tmp_path, name):
+    verilog, _, spice = views(name)
+    compare(verilog_ports(verilog, POWER_PINS, tmp_path, name), subckt_ports(spice, name), verilog.name, spice.name)
 
 
-def test_ports_match_the_lef(tmp_path):
-    pins = [name for name, use in lef_pins(LEF)]
-    compare(verilog_ports(VERILOG, POWER_PINS, tmp_path), pins, VERILOG.name, LEF.name)
+@MACROS
+def test_ports_match_the_lef(tmp_path, name):
+    verilog, lef, _ = views(name)
+    pins = [pin for pin, use in lef_pins(lef, name)]
+    compare(verilog_ports(verilog, POWER_PINS, tmp_path, name), pins, verilog.name, lef.name)
 
 
-def test_bare_ports_leave_out_the_supply(tmp_path):
-    compare(verilog_ports(VERILOG, [], tmp_path), bare(subckt_ports(SPICE, "cocgain")), VERILOG.name, f"{SPICE.name} less the supply")
+@MACROS
+def test_bare_ports_leave_out_the_supply(tmp_path, name):
+    verilog, _, spice = views(name)
+    compare(verilog_ports(verilog, [], tmp_path, name), bare(subckt_ports(spice, name)), verilog.name,
+            f"{spice.name} less the supply")
 
 
-def test_port_directions(tmp_path):
-    ports = yosys_module(VERILOG, POWER_PINS, tmp_path)["ports"]
+@MACROS
+def test_port_directions(tmp_path, name):
+    verilog, _, _ = views(name)
+    ports = yosys_module(verilog, POWER_PINS, tmp_path, name)["ports"]
     expected = dict.fromkeys(ports, "input") | {"vout": "output", "vdd": "inout", "vss": "inout"}
-    assert {name: port["direction"] for name, port in ports.items()} == expected
-    assert all(len(port["bits"]) == 1 for port in ports.values())
+    assert {port: value["direction"] for port, value in ports.items()} == expected
+    assert all(len(value["bits"]) == 1 for value in ports.values())
 
 
-def test_lef_marks_only_the_supply_as_power():
-    uses = dict(lef_pins(LEF))
+@MACROS
+def test_lef_marks_only_the_supply_as_power(name):
+    _, lef, _ = views(name)
+    uses = dict(lef_pins(lef, name))
     assert uses["vdd"] == "POWER"
     assert uses["vss"] == "GROUND"
-    assert all(use in ("SIGNAL", "ANALOG") for name, use in uses.items() if name not in SUPPLY)
+    assert all(use in ("SIGNAL", "ANALOG") for pin, use in uses.items() if pin not in SUPPLY)
 
 
 # READER CASES
