@@ -86,12 +86,13 @@ pictures: layout
 		$(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; \
 	done
 
-# The limits files are included by the configurations, not run on their own. The macro runs
-# last, so that its verdict is the last line.
+# The limits files are included by the configurations, not run on their own. The configurations
+# run side by side, the three macros first because they take longest. The verdicts are printed
+# afterwards with each run's wall and CPU time, x16's last.
+MACRO_CONFIGS := $(CONFIG) signoff/cocgain_x4.toml signoff/cocgain_x9.toml
+SIGNOFF_JOBS ?= 4
 signoff: layout model benches
-	for config in $(filter-out %.limits.toml $(CONFIG),$(CONFIGS)) $(CONFIG); do \
-		signoff run $$config || exit 1; \
-	done
+	tools/signoff_all.sh $(SIGNOFF_JOBS) $(MACRO_CONFIGS) $(filter-out %.limits.toml $(MACRO_CONFIGS),$(CONFIGS))
 
 test: unit signoff
 
