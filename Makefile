@@ -103,22 +103,24 @@ sim: benches
 clean:
 	rm -rf build
 
-# Crossed corners, run by hand and kept out of CI. A missed row is recorded in its log, and only
-# a run that gives no value fails the target.
-CROSSED := crossed/cocgain_crossed.toml
+# Crossed corners, run by hand and kept out of CI, for one macro at a time (MACRO=cocgain_x4). A
+# missed row is recorded in its log, and only a run that gives no value fails the target.
+MACRO ?= cocgain
+CROSSED := crossed/$(MACRO)_crossed.toml
+CROSSED_CORNERS := crossed/corners.toml
 CROSSED_BENCHES := startup powerdown wakeup psrr gain loop bandwidth
 JOBS ?= 4
 
 .PHONY: crossed
-crossed: layout
-	rm -rf build/crossed
-	mkdir -p build/crossed
-	corners=$$(awk -F'"' '/^\[/ {corner = ($$0 == "[[corner]]")} corner && /^name = / {print $$2}' $(CROSSED)); \
-	test -n "$$corners" || { echo "$(CROSSED) names no corner" >&2; exit 1; }; \
+crossed: layout benches
+	rm -rf build/crossed/$(MACRO)
+	mkdir -p build/crossed/$(MACRO)
+	corners=$$(awk -F'"' '/^\[/ {corner = ($$0 == "[[corner]]")} corner && /^name = / {print $$2}' $(CROSSED_CORNERS)); \
+	test -n "$$corners" || { echo "$(CROSSED_CORNERS) names no corner" >&2; exit 1; }; \
 	for bench in $(CROSSED_BENCHES); do \
 		for corner in $$corners; do echo $$bench $$corner; done; \
-	done | xargs -n 2 -P $(JOBS) sh crossed/run.sh $(CROSSED); \
+	done | xargs -n 2 -P $(JOBS) sh crossed/run.sh $(CROSSED) build/crossed/$(MACRO); \
 	status=$$?; \
-	grep '^row ' build/crossed/*.log | sed 's|^build/crossed/||' >build/crossed/rows.txt; \
-	cat build/crossed/rows.txt; \
+	grep '^row ' build/crossed/$(MACRO)/*.log | sed 's|^build/crossed/$(MACRO)/||' >build/crossed/$(MACRO)/rows.txt; \
+	cat build/crossed/$(MACRO)/rows.txt; \
 	exit $$status

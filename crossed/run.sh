@@ -1,10 +1,11 @@
 #!/bin/sh
 config=$1
-bench=$2
-corner=$3
-log=build/crossed/$bench.$corner.log
+folder=$2
+bench=$3
+corner=$4
+log=$folder/$bench.$corner.log
 
-signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "build/crossed/runs/$bench.$corner" >"$log" 2>&1
+signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "$folder/runs/$bench.$corner" >"$log" 2>&1
 status=$?
 
 # A missed row also exits 1. The row lines tell it apart from a run that gave no value.

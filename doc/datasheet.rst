@@ -1,5 +1,5 @@
-cocgain datasheet
-=================
+cocgain family datasheet
+========================
 
 cocgain is a x16 inverting amplifier for SKY130, delivered as a hard macro. It sits between a
 microcontroller's analog input pin and the sampling capacitor of the on-chip SAR ADC, and takes
@@ -8,8 +8,21 @@ a small signal around a 0.7 V reference up to the ADC's range. Its gain of -16 V
 res_high_po units and a loop gain near 77 dB. A 5-bit code, found once in production test,
 removes the input offset. The enable pin en switches the macro off between conversions.
 
-The network includes a short segment that makes up for the 100 Ohm of pad and package in front
-of the macro, so the gain is -16 V/V from the pin, not from the macro's vin. A source with a
+cocgain_x9 (-9 V/V) and cocgain_x4 (-4 V/V) are the same macro with three and two units a side
+in their arrays, and a compensation block beside the op-amp that holds their phase margin with
+the larger feedback factor. The three macros have the same pins, outline, supply, trim and
+power-down, and one of them can replace another on a chip without a change to its wiring.
+
+=============  ====  ==============================  ====================================
+Macro          Gain  Array (R_A, R_B)                Compensation
+=============  ====  ==============================  ====================================
+cocgain        16    4 units in parallel, 4 series   op-amp's own Cc, 2.7 pF
+cocgain_x9     9     3 in parallel, 3 in series      2.7 pF more, beside the op-amp
+cocgain_x4     4     2 in parallel, 2 in series      8.1 pF more, beside the op-amp
+=============  ====  ==============================  ====================================
+
+Each network includes a short segment that makes up for the 100 Ohm of pad and package in front
+of the macro, so the gain is set from the pin, not from the macro's vin. A source with a
 different resistance changes the gain (see Gain against source resistance).
 
 Pins

@@ -542,6 +542,42 @@ Arrays
   row order through one procedure. The x16 cell, its GDS and its extraction came out
   identical to those of the former script.
 
+Top levels
+^^^^^^^^^^
+
+``layout/cocgain.tcl`` draws the three macros through one procedure that takes the macro's
+array and compensation block. Each macro reads its own blocks just before it is drawn, and x16
+is drawn first: a MIM device cell that the x9 block shares with the op-amp otherwise changed the
+order of cells in the x16 GDS. The x16 cell, its strap record, LEF and extraction came out
+identical to those of the former script.
+
+- **Same outline and pins.** The DAC, the op-amp and the bias sit where they sit in x16, placed
+  from the x16 array's width even when a narrower array is drawn, so every pin keeps its layer
+  and rectangle. Magic writes the vin pin in the LEF up to its first via, so it reaches 12.2 um
+  (x4) and 14.2 um (x9) from the west edge against 20.2 um, at the same height.
+- **Compensation block.** The block is too wide for the room that the narrower array leaves, so
+  it lies on its side (rotated by 270 deg) above the array's head, with its ports on its south
+  edge and its MIM clear of every metal 3 and 4 strap. Its out and outb straps run on metal 3 to
+  the op-amp's out and outb ports (6.2 and 6.6 Ohm for x4, 6.2 Ohm each for x9), crossing R_B's
+  strap once and keeping away from inn. Against the 2 to 3 kOhm of the branch they do not
+  matter.
+- **R_B's tap.** The x4 and x9 arrays' vout ports lie higher than x16's, so R_B's metal 4 strap
+  drops to the x16 level just east of the array and then runs as in x16 to the lower half of the
+  op-amp's out port, off the vout pin's path.
+- **DRC.** The first x4 layout failed DRC on the metal 3 enclosure of a via2 in the compensation
+  block's vss stack. Fix: that column is 1.6 um wide.
+
+==============================  ======  ======  ======
+Wire, from the wired netlists   x16     x9      x4
+==============================  ======  ======  ======
+vin pin to array (Ohm)          0.58    0.48    0.45
+and with the array's bus (Ohm)  1.20    1.13    1.20
+R_B's end to out (Ohm)          5.31    5.77    6.08
+inn, added (fF)                 11.1    11.4    11.6
+out, added (fF)                 25.3    45.6    47.3
+outb, added (fF)                30.9    52.7    55.0
+==============================  ======  ======  ======
+
 Benches for three macros
 ^^^^^^^^^^^^^^^^^^^^^^^^
 

@@ -7,8 +7,7 @@ the plan added two cases later, a third measured the first landed design, and a 
 the second landed design and read the plan's extension (power-down, the whole macro drawn, and
 the x4 and x9 macros). Each finding
 below gives the failing case, its severity, the fix now in the design and the test or run that
-covers it. "Covered by" names what the project runs, and says so where a finding waits for
-work not yet built.
+covers it. "Covered by" names what the project runs.
 
 First review
 ------------
@@ -202,9 +201,8 @@ Review of the second landed design and of the plan's extension
 --------------------------------------------------------------
 
 R6 to R8 come from measurements of the second landed design outside its own benches. E1 to E5
-come from a reading of the extended plan, with no simulation. E2 and E4 concern parts that are
-not built yet (the x4 and x9 macros, and parallel CI), and stand in ``signoff/pending`` until
-they are.
+come from a reading of the extended plan, with no simulation. E2 and E4 came with the x4 and x9
+macros and the parallel CI.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +257,14 @@ they are.
      - The x9 and x4 loops on the x16 op-amp read 47.9 deg and 23.3 deg at ff_hot by double
        injection.
      - high
-     - Each variant gets its own compensation, drawn and extracted.
-     - Not built yet: the x4 and x9 macros (``cocgain_x4``, ``cocgain_x9`` in
-       ``signoff/pending``).
+     - Each variant keeps the x16 op-amp and adds a compensation block beside it, a series
+       res_high_po and MIM branch from out to outb, drawn and extracted: three MIM units and
+       Rz l = 26 um for x4 (10.8 pF in all), one unit and the op-amp's own Rz for x9 (5.4 pF).
+     - ``phase_margin`` row of ``signoff run signoff/cocgain_x4.toml`` and
+       ``signoff/cocgain_x9.toml`` by double injection at every corner, and their ``bandwidth``
+       rows at 500 kHz, with every block extracted and the drawn top level's wire loads; the
+       blocks' own ``cc`` rows in ``signoff/cocgain_comp_x4.toml`` and
+       ``signoff/cocgain_comp_x9.toml``. Figures: PM_FIGURES.
    * - E3
      - With only pbias off, XM6 can still sink from out, so vout drifts towards vss and the
        input pin draws microamps.
@@ -273,9 +276,14 @@ they are.
      - Three macros, each with its trim row and Monte Carlo, would take about 45 minutes run one
        after another.
      - medium
-     - The configurations run side by side, each in its own build folder.
-     - Not built yet: comes with the x4 and x9 macros. The CI time of this tree is in the
-       verification notes.
+     - The configurations run side by side, each in its own build/signoff/NAME
+       (``tools/signoff_all.sh``, called by ``make signoff``), which prints each one's wall
+       and CPU time. The trim bench finds its running state from an operating point instead
+       of a 40 us transient, the Monte Carlo bench takes its gain over one period, and the
+       millisecond supply ramp runs with 100 ns steps, with the same samples, corners and
+       points.
+     - ``make signoff`` in ``.ci/run``, with each configuration's times and the total in the
+       verification notes (Run time).
    * - E5
      - A metal 4 stripe or a metal 3 or 4 strap drawn across a MIM shorts a rail to pbias or to
        the compensation node.

@@ -31,6 +31,9 @@ DISTORTION_LIMIT_DB = -74
 GAIN_NOMINAL = 16.0
 GAIN_BAND = 0.01
 TRIM_CODES = list(range(32))
+FAMILY = {"cocgain": "black", "cocgain_x9": "tab:purple", "cocgain_x4": "tab:orange"}
+BANDWIDTH_CORNER = "ss_cold"
+MARGIN_CORNER = "ff_hot"
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 
@@ -235,18 +238,37 @@ def drive_and_output(traces, drive_label, marker_label, time_label, title, span)
 
 # PLOTS FROM THE SIGN-OFF RUN
 
+def closed_loop(spec, values, corner, run):
+    """The closed-loop curve of one run, its gain at 1 kHz and its -3 dB frequency, checked
+    against the bandwidth row."""
+    path = run / "closed_loop.dat"
+    data = read_wrdata(path, ["frequency", "gain_db", "phase_deg"], (100, 100e6))
+    gain_1k = np.interp(3.0, np.log10(data["frequency"]), data["gain_db"])
+    frequency_3db = crossing(data["frequency"], data["gain_db"], gain_1k - 3)
+    if frequency_3db is None:
+        raise DataError(f"{path}: gain never falls 3 dB")
+    agree(f"{path}: -3 dB frequency", frequency_3db / 1e3,
+          recorded(values, spec, "bandwidth", corner, "kHz"), 0.005)
+    return data, gain_1k, frequency_3db
+
+
+def loop_gain(spec, values, corner, run):
+    """The loop-gain curve of one run and its phase margin, checked against the phase margin row."""
+    path = run / "loop_gain.dat"
+    data = read_wrdata(path, ["frequency", "loopdb", "loopph"], (1e3, 1e9))
+    unity = crossing(data["frequency"], data["loopdb"], 0.0)
+    if unity is None:
+        raise DataError(f"{path}: loop gain never falls through 0 dB")
+    margin = 180 + np.interp(unity, data["frequency"], data["loopph"])
+    agree(f"{path}: phase margin", margin, recorded(values, spec, "phase_margin", corner, "deg"), 0.005)
+    return data, margin
+
+
 def plot_bandwidth(spec, records, out):
     values = read_values(spec)
     curves = {}
     for corner, run in corner_runs(spec, "bandwidth").items():
-        path = run / "closed_loop.dat"
-        data = read_wrdata(path, ["frequency", "gain_db", "phase_deg"], (100, 100e6))
-        gain_1k = np.interp(3.0, np.log10(data["frequency"]), data["gain_db"])
-        frequency_3db = crossing(data["frequency"], data["gain_db"], gain_1k - 3)
-        if frequency_3db is None:
-            raise DataError(f"{path}: gain never falls 3 dB")
-        agree(f"{path}: -3 dB frequency", frequency_3db / 1e3,
-              recorded(values, spec, "bandwidth", corner, "kHz"), 0.005)
+        data, _, _ = closed_loop(spec, values, corner, run)
         curves[corner] = (legend_label(corner, run), data)
 
     chart, (gain, phase) = bode_chart(curves, "gain_db", "phase_deg", "Gain (dB)", 90)
@@ -273,14 +295,7 @@ def plot_loop(spec, records, out):
     values = read_values(spec)
     curves = {}
     for corner, run in corner_runs(spec, "loop").items():
-        path = run / "loop_gain.dat"
-        data = read_wrdata(path, ["frequency", "loopdb", "loopph"], (1e3, 1e9))
-        unity = crossing(data["frequency"], data["loopdb"], 0.0)
-        if unity is None:
-            raise DataError(f"{path}: loop gain never falls through 0 dB")
-        margin = 180 + np.interp(unity, data["frequency"], data["loopph"])
-        agree(f"{path}: phase margin", margin,
-              recorded(values, spec, "phase_margin", corner, "deg"), 0.005)
+        data, _ = loop_gain(spec, values, corner, run)
         curves[corner] = (legend_label(corner, run), data)
 
     chart, (gain, phase) = bode_chart(curves, "loopdb", "loopph", "Loop gain (dB)", 180)
@@ -288,6 +303,34 @@ def plot_loop(spec, records, out):
     phase.axhline(-180, color="grey", linewidth=0.8)
     gain.set_title("Loop gain by double injection")
     return save(chart, out, "loop_gain")
+
+
+def plot_family(spec, records, out):
+    """The three macros' closed-loop gain at ss_cold, where the bandwidth is lowest, and their loop
+    gain at ff_hot, where the phase margin is. The other macros' runs lie beside x16's."""
+    chart, (closed, loop) = new_chart(2)
+    for name, colour in FAMILY.items():
+        macro_spec = spec.parent.parent / name / "spec"
+        values = read_values(macro_spec)
+        run = corner_runs(macro_spec, "bandwidth")[BANDWIDTH_CORNER]
+        data, gain_1k, frequency_3db = closed_loop(macro_spec, values, BANDWIDTH_CORNER, run)
+        closed.semilogx(data["frequency"], data["gain_db"], color=colour,
+                        label=f"{name}, {frequency_3db / 1e3:.0f} kHz")
+        closed.plot(frequency_3db, gain_1k - 3, "v", color=colour)
+
+        run = corner_runs(macro_spec, "loop")[MARGIN_CORNER]
+        data, margin = loop_gain(macro_spec, values, MARGIN_CORNER, run)
+        loop.semilogx(data["frequency"], data["loopdb"], color=colour, label=f"{name}, {margin:.1f} deg")
+    closed.set_ylabel("Closed-loop gain (dB)")
+    closed.set_title(f"Closed loop at {BANDWIDTH_CORNER}, loop gain at {MARGIN_CORNER}")
+    loop.set_ylabel("Loop gain (dB)")
+    loop.set_xlabel("Frequency (Hz)")
+    loop.axhline(0, color="grey", linewidth=0.8)
+    loop.set_ylim(-40, None)
+    for axes in (closed, loop):
+        axes.legend(fontsize=7, loc="lower left")
+        axes.grid(True, which="both", alpha=0.3)
+    return save(chart, out, "family")
 
 
 def plot_psrr(spec, records, out):
@@ -623,6 +666,7 @@ def plot_gain_source(spec, records, out):
 
 
 PLOTS = {
+    "family": plot_family,
     "bandwidth": plot_bandwidth,
     "loop": plot_loop,
     "psrr": plot_psrr,

@@ -3,8 +3,10 @@ Verification
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest, prints ``signoff/pending`` and
 calls ``make test``: the unit tests, then ``make signoff``. That target builds every layout from
-its Magic script (``make layout``) and the Verilog-A model with OpenVAF (``make model``), and
-runs ``signoff run`` on every configuration in ``signoff/``, the macro's last. Every block of
+its Magic script (``make layout``), the Verilog-A model with OpenVAF (``make model``) and each
+macro's decks (``make benches``), and runs ``signoff run`` on every configuration in
+``signoff/``, four at a time, each in its own build/signoff/NAME (``tools/signoff_all.sh``). It
+then prints each configuration's wall and CPU time and its verdict, the x16 macro's last. Every block of
 the macro (op-amp, array, bias reference and trim DAC) and the comparison network are
 simulated from their extracted layouts (capacitance only, with the arrays' bus resistance added
 beside them). The wires between the blocks carry the loads of the drawn top level, which
@@ -42,6 +44,13 @@ What the sign-off run covers
   and layout, must fail ``startup``), and one patch in two entries, ``opamp_short_load`` and
   ``opamp_short_load_model`` (the op-amp's second-stage load drawn at minimum length, must
   fail ``gain`` and ``model_a0``).
+- ``signoff/cocgain_x4.toml`` and ``signoff/cocgain_x9.toml`` (kind models): the same for the
+  x4 and x9 macros, with their own locked limits, which hold every locked row of x16 but the
+  comparison with a series network, and the same rows of the project's own
+  (``signoff/family/macro.toml``, which the three configurations include). Every block is
+  extracted: the bias, op-amp and DAC of x16, the macro's own array and its compensation block.
+  One planted fault, ``open_ra_unit_x9`` (one R_A strap left out of the x9 array's layout),
+  must fail the x9 ``gain`` row.
 - ``signoff/cocgain_opamp.toml`` (kind analog): DRC, LVS and extraction of the op-amp core, and
   its open-loop gain at 10 Hz with the gain network and ADC load on its output (at least
   74 dB, the project's own row).
@@ -59,6 +68,14 @@ What the sign-off run covers
   four block netlists, the lef check of ``build/lef/cocgain.lef``, extraction of the whole
   macro, and its gain at 1 kHz from power-up, fully extracted (15.84 to 16.16 V/V, the
   project's own row ``function_top``).
+- ``signoff/cocgain_x4_top.toml`` and ``signoff/cocgain_x9_top.toml`` (kind analog): the same
+  for the drawn x4 and x9 macros, against 3.96 to 4.04 and 8.91 to 9.09 V/V.
+- ``signoff/cocgain_rnet_x4.toml`` and ``signoff/cocgain_rnet_x9.toml`` (kind analog): DRC, LVS
+  and extraction of the x4 and x9 arrays, and their DC ratio (4.02 to 4.07 and 9.11 to 9.21,
+  derived as the x16 band is).
+- ``signoff/cocgain_comp_x4.toml`` and ``signoff/cocgain_comp_x9.toml`` (kind analog): DRC, LVS
+  and extraction of the compensation blocks, and their capacitance from out to outb at 100 kHz
+  (6.95 to 9.40 pF and 2.32 to 3.14 pF, 15% either side of the extracted tt value).
 
 The startup, powerdown and wakeup benches read device currents (the kick, the reference's leg)
 on the extracted bias, so they run as command benches through ``benches/deck_currents.py``,
@@ -78,10 +95,15 @@ the sigma record on sample folders with known spreads. ``tests/test_verilog_view
 the Verilog view with Icarus Verilog and Yosys, with and without ``USE_POWER_PINS``, and fails
 on any warning or a missing tool. It compares the view's ports with the LEF's and the netlist's
 in order, and its readers reject a LEF with two pins swapped, with a pin missing or cut short,
-and a Verilog file with a port missing or its supply pins unguarded. ``tests/test_wires.py``
-holds the wired netlist equal to what the generator writes from this build, the vin path
-within 9 Ohm and the added capacitance on inn within 50 fF, and runs the generator's readers
-on straps and extractions of known values and on garbled lines. ``tests/test_model_bench.py`` runs the
+and a Verilog file with a port missing or its supply pins unguarded, for each of the three
+macros. ``tests/test_wires.py`` holds each macro's wired netlist equal to what the generator
+writes from this build, its vin path within 9 Ohm and the added capacitance on its inn within
+50 fF, and runs the generator's readers on straps and extractions of known values and on
+garbled lines. ``tests/test_generated.py`` holds each opened copy of a macro equal to the macro
+but for the loop bench's break. ``tests/test_variant.py`` runs the deck writer on a deck of the
+family (its includes, cells, gain and x16-only lines) and on decks that cannot serve a macro,
+and ``tests/test_family.py`` holds each macro's configuration and netlists to its own array and
+compensation block. ``tests/test_model_bench.py`` runs the
 model bench's fits on synthetic responses with known parameters (both signs, poor starts first
 and last, too few points), its nodal supply equation against an independent solve, the offset
 fit with its temperatures in either order, and the compiled model itself in ngspice against its

@@ -6,15 +6,20 @@ to 1% from the input pin with no gain trim: it comes from an equal-area resistor
 high loop gain. A 5-bit code, written once in production test, removes the offset. An enable
 pin en switches the whole macro off between conversions, where it draws under a nanoampere.
 
+cocgain_x9 and cocgain_x4 are the same macro with gains of 9 and 4. They share the bias, the
+op-amp and the DAC, and have their own array of the same unit cell and a compensation block
+beside the op-amp. All three have the same outline and the same pins, so a chip can take any of
+them in the same place.
+
 The gain network follows the equal-area rule of Lin and Geiger (Resistor Layout Techniques for
 Enhancing Yield in Ratio-Critical Monolithic Applications, section Optimal Area Partitioning).
 R_B is four unit cells in series and R_A four in parallel, so both have the same area and
-theta = 16 with sigma_theta = 2 K_p theta / sqrt(A_T). R_B also carries a short segment of the
+theta = 16 with sigma_theta = 2 K_p theta / sqrt(A_T). x9 uses three units a side and x4 two. R_B also carries a short segment of the
 same poly that makes up for the 100 Ohm of pad and package in front of R_A, so the ratio is 16
 from the pin, not from the macro's vin.
 
-The datasheet, with every figure, the trim procedure, the area and the minimum ADC sampling
-time, is [doc/datasheet.rst](doc/datasheet.rst).
+The family's datasheet, with every figure of each gain, the trim procedure, the area and the
+minimum ADC sampling time, is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -31,6 +36,8 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
   |        cocgain_rnet   |                               |    |
   |                    inn|                               |    |
   |  vcm ------------ inp  cocgain_opamp  out ------------+----+--> vout
+  |                        outb |          | out               |
+  |                       cocgain_comp_x4 / _x9 (x4, x9 only)  |
   +-----------------+------------------------------------------+
                     |
                    vss
@@ -39,11 +46,14 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 | Block | File | Contents |
 |---|---|---|
 | cocgain | design/cocgain.spice, layout/cocgain.tcl, verilog/cocgain.v | top level: the four blocks and their connections, drawn with straight straps on metal 2 to 4; LEF and Verilog blackbox views |
-| (benches' view) | design/cocgain_wired.spice | the macro with the wire loads of the drawn top level, written by design/make_wires.py |
+| cocgain_x4, cocgain_x9 | design/cocgain_x4.spice, design/cocgain_x9.spice, layout/cocgain.tcl, verilog/cocgain_x4.v, verilog/cocgain_x9.v | the same top level with the macro's own array and compensation block; same outline and pins |
+| (benches' view) | design/cocgain_wired.spice, design/cocgain_x4_wired.spice, design/cocgain_x9_wired.spice | each macro with the wire loads of its drawn top level, written by design/make_wires.py |
 | cocgain_bias | design/cocgain_bias.spice, layout/cocgain_bias.tcl | weak-inversion beta multiplier (K = 4, res_high_po), cascoded against the supply, start-up branch gated by en, power-down pull-up and detector reset; drawn |
 | cocgain_opamp | design/cocgain_opamp.spice, layout/cocgain_opamp.tcl | two-stage Miller op-amp, pfet_01v8_lvt pair in common-centroid with its n-well on the tail; drawn |
 | cocgain_trimdac | design/cocgain_trimdac.spice, layout/cocgain_trimdac.tcl | 5-bit binary current DAC on the load nodes, unit current from a tail replica, 31 sink units in common centroid, and the switch that holds outb at vss with en low; drawn |
 | cocgain_rnet | design/cocgain_rnet.spice, layout/cocgain_rnet.tcl | eight res_high_po_2p85 units (about 19.5 kOhm each) in one row D A B B A A B B A D; drawn |
+| cocgain_rnet_x4, cocgain_rnet_x9 | design/cocgain_rnet_x4.spice, design/cocgain_rnet_x9.spice, layout/cocgain_rnet.tcl | the same unit in rows D A B B A D and D A B B A A B D; drawn |
+| cocgain_comp_x4, cocgain_comp_x9 | design/cocgain_comp_x4.spice, design/cocgain_comp_x9.spice, layout/cocgain_comp.tcl | a res_high_po and MIM branch from the op-amp's out to outb beside its own Cc: 8.1 pF for x4, 2.7 pF for x9; drawn |
 | cocgain_rnet_series16 | design/cocgain_rnet_series16.spice, layout/cocgain_rnet_series16.tcl | same-area comparison network in one row D, 8 B, A, 8 B, D, used by the Monte Carlo bench only; drawn |
 
 | Drawn block | Area | Run |
@@ -53,13 +63,22 @@ time, is [doc/datasheet.rst](doc/datasheet.rst).
 | cocgain_rnet | 8452 um2 (45.2 x 187.0 um) | `signoff run signoff/cocgain_rnet.toml` |
 | cocgain_bias | 6343 um2 (110.3 x 57.5 um) | `signoff run signoff/cocgain_bias.toml` |
 | cocgain_trimdac | 12056 um2 (174.7 x 69.0 um) | `signoff run signoff/cocgain_trimdac.toml` |
+| cocgain_x4, cocgain_x9 | 57603 um2 each, the same outline | `signoff run signoff/cocgain_x4_top.toml` (x9 alike) |
+| cocgain_rnet_x4 | 5475 um2 (29.28 x 187.0 um) | `signoff run signoff/cocgain_rnet_x4.toml` |
+| cocgain_rnet_x9 | 6964 um2 (37.24 x 187.0 um) | `signoff run signoff/cocgain_rnet_x9.toml` |
+| cocgain_comp_x4 | 5089 um2 (45.1 x 112.8 um) | `signoff run signoff/cocgain_comp_x4.toml` |
+| cocgain_comp_x9 | 1642 um2 (45.1 x 36.4 um) | `signoff run signoff/cocgain_comp_x9.toml` |
 | cocgain_rnet_series16 | 7859 um2 (81.0 x 97.0 um), comparison only | `signoff run signoff/cocgain_rnet_series16.toml` |
 
 The four blocks of the macro take 46807 um2, and the macro with its straps 57603 um2. Its pins
 sit on the edges: vin at the south-west corner, entering from the west, vout on the east edge
 towards the ADC, vcm, en and trim4..trim0 on the south edge, and vdd and vss as metal 4 stripes
 across the macro. The MIM capacitors of the op-amp and the bias are metal 3 and metal 4
-keep-outs, which the LEF declares as obstructions.
+keep-outs, which the LEF declares as obstructions. In cocgain_x4 and cocgain_x9 the DAC, the
+op-amp and the bias sit where they sit in cocgain, and the compensation block lies on its side
+above the array's head. Every pin has the same layer and rectangle in the three macros, except
+that vin's metal 3 in the LEF stops at its first via, 12.2 um (x4) and 14.2 um (x9) from the
+west edge against 20.2 um.
 
 ![whole macro layout with its pins](doc/cocgain_layout.png)
 
@@ -148,12 +167,15 @@ Two commands on a fresh machine, from the repository's root:
 | Main job: the whole macro's sign-off run | `make deps signoff` |
 | Tests: unit tests, then the sign-off run | `make deps test` |
 
-`.ci/run` installs what it uses and calls `make test`. `make layout` builds every block from its
+`make signoff` runs every configuration in signoff/ four at a time, each with its own
+build/signoff/NAME and log in build/signoff/logs, and then prints each one's wall and CPU time
+and its verdict, the x16 macro's last. `.ci/run` installs what it uses and calls `make test`. `make layout` builds every block from its
 script into build/layout and then the whole macro, with its GDS in build/gds and its LEF in
 build/lef. The unit tests first extract the macro and its blocks (`make extract`), because they
 compare the Verilog view with the LEF and the wire loads with the extraction. `make signoff`
-builds the layouts and the model (`make model`) first. After a change to the top level, `make
-wires` writes design/cocgain_wired.spice again from its extraction and strap record. While
+builds the layouts, the model (`make model`) and the macros' decks (`make benches`) first. After
+a change to a top level, `make wires` writes each design/MACRO_wired.spice again from its
+extraction and strap record. While
 designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
 the crossed corners outside CI (figures in doc/verification.rst), `make sigma` runs 300
 fixed-seed Monte Carlo samples and records both networks' sigmas and their ratio with its 95%
@@ -178,6 +200,20 @@ The project needs these tools on the machine:
 - Icarus Verilog and Yosys, which the unit tests use to read the Verilog view.
 - Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
 
+## One deck for three gains
+
+Each deck in benches/ is written once, for cocgain, and serves every gain. `make benches` runs
+benches/variant.py, which writes each macro's copy into build/benches/MACRO/: the includes and
+cell names become that macro's, the deck's `gain_nominal` parameter takes its gain (where an
+input level follows the gain), and lines between `* ONLY cocgain` and `* END ONLY cocgain` (the
+series comparison network) are left out for x4 and x9. The variant is chosen in one place, the
+`macro` variable of the macro's configuration (signoff/cocgain.toml, signoff/cocgain_x4.toml,
+signoff/cocgain_x9.toml). Those three include signoff/family/macro.toml, which lists the decks as
+build/benches/$macro/NAME.sp and holds the project's own rows, so every macro carries the same
+rows. The command benches (trim, model and the device-current runner) take `$macro` on their
+command line. design/family.py lists what sets each macro apart: gain, array, compensation block
+and the array's bus resistance.
+
 ## Trim procedure
 
 `trim/cocgain_trim.py` finds the code in production and in the trim bench alike. The input pin
@@ -193,13 +229,14 @@ with `TrimError`. A clean run takes 15 reads.
 
 | Folder | Contents |
 |---|---|
-| design/ | one subcircuit per file, the top level, the two scripts that type out the regular netlists (the DAC and the series network), and the script that writes the benches' wired macro |
+| design/ | one subcircuit per file, the top levels, the family's table, the two scripts that type out the regular netlists (the DAC and the series network), and the script that writes the benches' wired macros |
 | layout/ | one Magic Tcl script per drawn block, placing the kit's device generators, and the top level's, placing the blocks |
-| verilog/ | the macro's Verilog blackbox |
-| benches/ | ngspice decks, one per figure group, the trim and model benches, the runner that reads device currents on extracted cells, the model's records, the sigma record and two post scripts |
+| verilog/ | each macro's Verilog blackbox |
+| benches/ | ngspice decks, one per figure group, the script that writes them for each macro, the trim and model benches, the runner that reads device currents on extracted cells, the model's records, the sigma record and two post scripts |
 | model/ | the Verilog-A model |
 | trim/ | the production trim procedure |
-| signoff/ | the macro's configuration, one for each drawn block and one for the drawn macro, the locked limits (with those of the x4 and x9 macros, not built yet) and the pending list |
+| signoff/ | each macro's configuration and the benches and rows that they share (signoff/family/), one configuration for each drawn block and one for each drawn macro, the locked limits and the pending list |
+| tools/ | the script that runs the configurations side by side and prints their times |
 | crossed/ | the configuration of the crossed-corner runs, outside CI |
 | tests/ | unit tests, their cases and case generators in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, verification notes, the plots and the two scripts that draw them |
