@@ -58,49 +58,55 @@ en                         0 or vdd             static; see Power-down for its e
 Performance
 -----------
 
-The transistor figures come from one ``make signoff`` run on this tree, which runs ``signoff
-run`` on each configuration in signoff/ and ends SIGNOFF PASS for each. In that run every block
-of the macro (the op-amp, the resistor array, the bias reference and the trim DAC) and the
-comparison network are simulated from their extracted layouts, with the arrays' bus
-resistance from the drawn geometry, so the view column says "extracted". The wires between the
-blocks carry the loads of the drawn top level (capacitance from its extraction, resistance from
-its straps), and the whole macro is also simulated extracted in one piece (``signoff run
-signoff/cocgain_top.toml``). Minimum and maximum are over the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and sf_cold (sf,
-1.62 V, -40 C). Typical is tt. The plots are drawn by ``doc/plot_datasheet.py`` (``make
-datasheet``) from the same run's outputs and from ``make records``, and each says whether it
-shows the model.
+The transistor figures come from one sign-off run of this tree (``tools/signoff_all.sh`` on the
+three macros' configurations and their two top levels, after ``make signoff`` had passed on
+every block's configuration), each ending SIGNOFF PASS. In that run every block of each macro
+(the op-amp, the array, the bias reference, the trim DAC and, for x4 and x9, the compensation
+block) and the comparison network are simulated from their extracted layouts, with the arrays'
+bus resistance from the drawn geometry, so the view column says "extracted". The wires between
+the blocks carry the loads of each macro's drawn top level (capacitance from its extraction,
+resistance from its straps), and each whole macro is also simulated extracted in one piece
+(``signoff run signoff/cocgain_top.toml``, ``cocgain_x9_top.toml`` and ``cocgain_x4_top.toml``).
+Each cell gives the range over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot
+(1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C), or the worst of them where the limit is one-sided.
+G is the macro's gain. The plots are drawn by ``doc/plot_datasheet.py`` (``make datasheet``)
+from the x16 run's outputs, the family plot from all three, and from ``make records``, and each
+says whether it shows the model.
 
-=====================================  ==============  ========  ========  ========  =========
-Figure                                 Limit           Min       Typ       Max       View
-=====================================  ==============  ========  ========  ========  =========
-Gain at 1 kHz, 1.62 V (V/V)            15.84 to 16.16  15.965    16.031    16.060    extracted
-Gain from power-up (V/V)               15.84 to 16.16  15.965    16.032    16.060    extracted
-Gain, whole macro extracted (V/V)      15.84 to 16.16  15.967    16.033    16.061    extracted
-Gain, 40 mismatch samples, tt (V/V)    15.84 to 16.16  16.014              16.056    extracted
-Gain sigma, equal-area network (V/V)   none                      0.0113              extracted
-Gain sigma, 16-series network (V/V)    none                      0.0251              extracted
-Sigma ratio, series / equal-area       at least 1.6              2.23                extracted
-Offset sigma before trim (mV)          none                      0.237               extracted
-Offset after trim (mV)                 at most 2                           0.336     extracted
-Supply rejection, 10 kHz (dB)          at least 40     49.8      64.3      64.3      extracted
-Supply rejection, 1 MHz (dB)           stretch, 20     15.6      18.0      18.1      extracted
-Supply current (uA)                    at most 400               104.6               extracted
-Supply current, en low (nA)            at most 1000    0.14      0.18      0.45      extracted
-Input pin current, en low (nA)         at most 10      2.1       2.7       3.5       extracted
-Wake-up to 0.22 mV (us)                at most 10      4.27      5.50      6.73      extracted
-Wake-up after a short en pulse (us)    at most 10      2.21      5.35      5.56      extracted
-Recovery after a supply dip (us)       none            1.44      3.63      11.3      extracted
-Closed-loop bandwidth (kHz)            at least 500    873       1227      1728      extracted
-Loop phase margin (deg)                at least 55     64.3      69.8      74.1      extracted
-Distortion, 800 mVpp at 1 kHz (dB)     at most -74     -96.0     -92.9     -81.8     extracted
-Start-up settling, 1 us ramp (us)      at most 20      3.11      4.26      5.29      extracted
-Input noise, 10 kHz (nV/rtHz)          stretch, 30     20.9      25.2      25.5      extracted
-ADC acquisition to 0.22 mV (ns)        none            887       1021      1085      extracted
-Op-amp open-loop gain (dB)             at least 74     75.7      77.5      77.5      extracted
-Array ratio R_B / R_A                  16.31 to 16.46            16.402              extracted
-Model gain against transistors (%)     at most 0.2     0.007     0.008     0.011     model
-=====================================  ==============  ========  ========  ========  =========
+========================================  ===============  ===============  ===============  ===============  =========
+Figure                                    Limit            cocgain (x16)    cocgain_x9       cocgain_x4       View
+========================================  ===============  ===============  ===============  ===============  =========
+Gain at 1 kHz, 1.62 V (V/V)               G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
+Gain from power-up (V/V)                  G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
+Gain, whole macro extracted (V/V)         G +- 1%          15.967, 16.061   8.985, 9.025     3.995, 4.006     extracted
+Gain, 40 mismatch samples, tt (V/V)       G +- 1%          16.014, 16.056   9.001, 9.028     3.999, 4.009     extracted
+Gain sigma, equal-area network (V/V)      none             0.0113           0.0065           0.0030           extracted
+Gain sigma, 16-series network (V/V)       none             0.0251                                             extracted
+Sigma ratio, series / equal-area          at least 1.6     2.23                                               extracted
+Offset sigma before trim (mV)             none             0.237            0.237            0.238            extracted
+Offset after trim (mV)                    at most 2        0.336            0.336            0.336            extracted
+Supply rejection, 10 kHz (dB)             at least 40      49.8             54.4             60.4             extracted
+Supply rejection, 1 MHz (dB)              stretch, 20      15.6 (missed)    21.0             27.5             extracted
+Supply current, tt (uA)                   at most 400      104.6            104.6            104.6            extracted
+Supply current, en low (nA)               at most 1000     0.45             0.45             0.45             extracted
+Input pin current, en low (nA)            at most 10       3.5              3.5              3.5              extracted
+Wake-up to 0.22 mV (us)                   at most 10       6.73             6.65             6.27             extracted
+Wake-up after a short en pulse (us)       at most 10       5.56             5.41             5.05             extracted
+Recovery after a supply dip (us)          none             11.3                                               extracted
+Closed-loop bandwidth (kHz)               at least 500     873              722              698              extracted
+Loop phase margin (deg)                   at least 55      64.3             66.4             66.7             extracted
+Distortion, 800 mVpp at 1 kHz (dB)        at most -74      -81.8            -87.0            -88.1            extracted
+Start-up settling, 1 us ramp (us)         at most 20       5.29             5.21             5.01             extracted
+Input noise, 10 kHz (nV/rtHz)             stretch, 30      25.5             27.2             31.5 (missed)    extracted
+ADC acquisition to 0.22 mV (ns)           none             1085             1428             1464             extracted
+Op-amp open-loop gain (dB)                at least 74      75.7                                               extracted
+Array ratio R_B / R_A                     own band         16.402, 16.403   9.167, 9.168     4.049, 4.049     extracted
+Added compensation (pF)                   own band                          2.43, 3.04       7.28, 9.13       extracted
+Model gain against transistors (%)        at most 0.2      0.011            0.011            0.020            model
+Model's fitted open-loop gain (dB)        at least 70      75.6             74.1             72.2             model
+Area (um2)                                60,000           57603            57603            57603            drawn
+Minimum ADC sampling time, 12 bits (us)                    1.1              1.45             1.5
+========================================  ===============  ===============  ===============  ===============  =========
 
 Notes on the table:
 
@@ -108,7 +114,12 @@ Notes on the table:
   at 27 C and 1.8 V and then held at -40 C and 85 C and at 1.62 V and 1.98 V. The worst case is
   ss_cold at 85 C and 1.98 V.
 - Supply rejection is output-referred, 100 mV of ripple, the worst of codes 0, 16 and 31. The
-  1 MHz stretch figure is missed at every corner.
+  1 MHz stretch figure is missed by x16 at every corner and met by x9 and x4, whose larger
+  compensation keeps more loop gain against the ripple at 1 MHz.
+- The x4 noise misses its 30 nV/rtHz stretch figure at ff_hot and tt (31.0 nV/rtHz). The op-amp
+  that the three macros share gives 26.6 nV/rtHz of it at ff_hot through x4's noise gain of
+  1.25, and the two-unit R_A (9.75 kOhm) 14.6 nV/rtHz.
+- The minimum ADC sampling time is the acquisition time rounded up (see ADC sampling time).
 - Distortion is the sum of harmonics 2 to 10 against the fundamental, with the output swinging
   800 mVpp around 0.7 V into the ADC load. The second harmonic dominates at ff_hot
   (-82.7 dBc).
@@ -120,8 +131,13 @@ Notes on the table:
   is the worst of three dips and is recorded outside CI (see Power-down and supply dips).
 - The noise is estimated from ``.noise`` at the input pin.
 - The op-amp's open-loop gain is from its own configuration (``signoff run
-  signoff/cocgain_opamp.toml``), and the array ratio from ``signoff run
-  signoff/cocgain_rnet.toml``. The model bench fits 75.6 to 77.4 dB too.
+  signoff/cocgain_opamp.toml``), under the x16 network. The array ratios are from each array's
+  configuration (``signoff/cocgain_rnet.toml``, ``cocgain_rnet_x9.toml``,
+  ``cocgain_rnet_x4.toml``) and the added compensation, the capacitance from out to outb at
+  100 kHz, from ``signoff/cocgain_comp_x9.toml`` and ``cocgain_comp_x4.toml``. The model
+  bench's fitted open-loop gain falls with the gain because the lower R_B loads the output
+  more.
+- The supply-dip recovery is recorded for x16 only, outside CI (``make dip``).
 - The model row compares the Verilog-A model with the transistors in the gain bench's fixture
   at each corner's own supply (see Model).
 - The sigma figures are from the 40 samples of the sign-off. Over 300 fixed-seed samples
@@ -129,6 +145,10 @@ Notes on the table:
   with a 95% interval of 1.83 to 2.29.
 - signoff's table describes the 16-series network's sigma row as "schematic", in the wording of
   the locked limits. The network is drawn, and the run simulates its extracted layout.
+
+.. image:: cocgain_family.png
+
+The plots below are of cocgain (x16).
 
 .. image:: cocgain_closed_loop.png
 
@@ -239,19 +259,28 @@ ADC sampling time
 The acquisition bench reproduces the ADC's input. The sampling capacitor is reset to 0 V and
 then connected to vout through 500 Ohm, with vout near 1.1 V, so the amplifier must resupply
 about 4.4 pC. The sample comes within 0.22 mV (half an LSB at 12 bits over 1.8 V) of its final
-value after 887 ns to 1085 ns over the corners, 1021 ns at tt. The first part of the settling is
-slew and overshoot, so the error at 250 ns is still 72 to 112 mV.
+value after:
 
-We therefore specify a minimum sampling time of 1.1 us for a 12-bit conversion, which leaves
-15 ns at ff_hot, the slowest corner for this figure. This is a
-figure of the project's own, with no limit in the specification.
+==========  ==========  ==========  ==============================
+Macro       tt (ns)     Worst (ns)  Minimum sampling time, 12 bits
+==========  ==========  ==========  ==============================
+cocgain     1021        1085        1.1 us
+cocgain_x9  1058        1428        1.45 us
+cocgain_x4  1079        1464        1.5 us
+==========  ==========  ==========  ==============================
+
+The worst corner is ff_hot for x16 and ss_cold for x9 and x4, whose larger compensation slows
+the loop at the cold corner. The first part of the settling is slew and overshoot, so the error
+at 250 ns is still about 100 mV. The minimum sampling times are figures of the project's own,
+with no limit in the specification.
 
 Layout and pins
 ---------------
 
-The macro is 242.14 um wide and 237.89 um tall (57603 um2, ``cocgain.area_um2`` of ``signoff run
-signoff/cocgain_top.toml``), with its origin at the south-west corner. The pins lie on its
-edges, and the supply pins are metal 4 stripes that a chip's power grid reaches from above:
+Each macro is 242.14 um wide and 237.89 um tall (57603 um2, ``cocgain.area_um2`` of ``signoff run
+signoff/cocgain_top.toml``, and the same for x9 and x4), with its origin at the south-west
+corner. The pins lie on its edges, with the same layer and rectangle in the three macros, and
+the supply pins are metal 4 stripes that a chip's power grid reaches from above:
 
 ======  =====  ============================  ==========================================
 Pin     Layer  Rectangle (um)                Edge
@@ -271,24 +300,32 @@ vdd     met4   123.410 177.355 242.040       stripe to the east edge, between th
 vss     met4   0.000 69.000 197.410 71.600   stripe from the west edge, above the DAC
 ======  =====  ============================  ==========================================
 
-The rectangles are those of the LEF. The MIM capacitors of the op-amp (Cc) and of the bias
-(decoupling) carry their plates on metal 3 and metal 4, so no metal 3 or metal 4 of the chip may
+The rectangles are those of the x16 LEF. In the x9 and x4 LEFs vin's metal 3 stops at its first
+via, 14.2 um and 12.2 um from the west edge, at the same height. The MIM capacitors of the op-amp (Cc), of the bias
+(decoupling) and of the x9 and x4 compensation blocks carry their plates on metal 3 and metal 4, so no metal 3 or metal 4 of the chip may
 cross the macro outside its pins. The LEF covers the whole macro with obstructions on metal 1 to
 metal 4 outside the pins. Metal 5 is free.
 
 .. image:: cocgain_layout.png
 
-=====================  ==========  =============  ==========================================
-Block                  Area (um2)  Outline (um)   Source
-=====================  ==========  =============  ==========================================
-cocgain_opamp          19956       189 x 104      drawn, ``cocgain_opamp.area_um2``
-cocgain_trimdac        12056       174.7 x 69.0   drawn, ``cocgain_trimdac.area_um2``
-cocgain_rnet           8452        45.2 x 187.0   drawn, ``cocgain_rnet.area_um2``
-cocgain_bias           6343        110.3 x 57.5   drawn, ``cocgain_bias.area_um2``
-Blocks                 46807
-cocgain                57603       242.14 x      drawn, ``cocgain.area_um2``, with the straps
-                                   237.89
-=====================  ==========  =============  ==========================================
+.. image:: cocgain_x9_layout.png
+
+.. image:: cocgain_x4_layout.png
+
+=================  ==========  ==============  ==========================================
+Block              Area (um2)  Outline (um)    Source
+=================  ==========  ==============  ==========================================
+cocgain_opamp      19956       189 x 104       drawn, ``cocgain_opamp.area_um2``
+cocgain_trimdac    12056       174.7 x 69.0    drawn, ``cocgain_trimdac.area_um2``
+cocgain_bias       6343        110.3 x 57.5    drawn, ``cocgain_bias.area_um2``
+cocgain_rnet       8452        45.2 x 187.0    drawn, x16 only
+cocgain_rnet_x9    6964        37.24 x 187.0   drawn, x9 only
+cocgain_rnet_x4    5475        29.28 x 187.0   drawn, x4 only
+cocgain_comp_x9    1642        45.1 x 36.4     drawn, x9 only
+cocgain_comp_x4    5089        45.1 x 112.8    drawn, x4 only
+cocgain            57603       242.14 x        drawn, ``cocgain.area_um2``, with the
+                               237.89          straps; x9 and x4 alike
+=================  ==========  ==============  ==========================================
 
 The comparison network ``cocgain_rnet_series16`` (7859 um2) is drawn for the Monte Carlo bench
 only and is not part of the macro.
@@ -296,21 +333,23 @@ only and is not part of the macro.
 Views
 -----
 
+Each macro has the same set of views, named after it (cocgain, cocgain_x9, cocgain_x4):
+
 =======================  ======================================================================
 View                     Source and build
 =======================  ======================================================================
-GDS                      ``build/gds/cocgain.gds``, written by ``layout/cocgain.tcl`` (``make layout``)
-LEF                      ``build/lef/cocgain.lef``, CLASS BLOCK, pins with direction and use,
+GDS                      ``build/gds/MACRO.gds``, written by ``layout/cocgain.tcl`` (``make layout``)
+LEF                      ``build/lef/MACRO.lef``, CLASS BLOCK, pins with direction and use,
                          obstructions on metal 1 to 4, from Magic's ``lef write -hide``
-Verilog                  ``verilog/cocgain.v``, a blackbox with vdd and vss under
+Verilog                  ``verilog/MACRO.v``, a blackbox with vdd and vss under
                          ``USE_POWER_PINS``, ports in the LEF's order
-SPICE (LVS)              ``design/cocgain.spice`` with the four block netlists
-SPICE (with wire loads)  ``design/cocgain_wired.spice``, the blocks with the drawn top level's
+SPICE (LVS)              ``design/MACRO.spice`` with the block netlists
+SPICE (with wire loads)  ``design/MACRO_wired.spice``, the blocks with the drawn top level's
                          strap resistance and wiring capacitance
-Model                    ``model/cocgain.va``, Verilog-A, see Model
+Model                    ``model/cocgain.va``, Verilog-A, one model for the family, see Model
 =======================  ======================================================================
 
-The GDS and LEF are build outputs and are not kept in the repository. The unit tests read the
+The GDS and LEF are build outputs and are not kept in the repository. The unit tests read each
 Verilog view with Icarus Verilog and Yosys, with and without ``USE_POWER_PINS``, and compare its
 ports with the LEF's and the netlist's.
 
@@ -352,7 +391,21 @@ Supply current (uA)         104.6     74.0      143.9     101.9
 Model gain error (%)        0.008     0.007     0.011     0.007
 ==========================  ========  ========  ========  ========
 
-The model's closed-loop supply rejection at code 16 lies within 0.3 dB of the transistors at
+The x9 and x4 macros use the same model with their own fitted parameters, among them R_A and
+R_B, so the gain is a fitted parameter of each macro:
+
+==========================  ========  ========  ========  ========
+Parameter, x9 / x4          tt        ss_cold   ff_hot    sf_cold
+==========================  ========  ========  ========  ========
+R_B / R_A, wiring included  9.169     9.169     9.169     9.170
+                            4.049     4.049     4.049     4.050
+a0 (dB)                     75.9      75.4      74.1      75.6
+                            74.0      73.5      72.2      73.7
+a0 fp (MHz)                 6.8       5.3       8.9       7.1
+                            3.4       2.6       4.5       3.5
+==========================  ========  ========  ========  ========
+
+The x16 model's closed-loop supply rejection at code 16 lies within 0.3 dB of the transistors at
 10 kHz and within 1.4 dB at 1 MHz at every corner, in the model bench's zero-input fixture. It
 is a small-signal model about its fitted supply and temperature. It has no slew limit, no
 second pole and no output swing limit, so it does not reproduce the acquisition transient,
@@ -368,4 +421,5 @@ Not covered
 - cocgain has no logic. The trim code and en are static pins, and the inverters that drive the
   DAC's switches and the power-down devices are transistors inside the blocks, so there is no
   logic bench, no OpenROAD flow and no logic fault.
-- The gains of 4 and 9 from the same unit cell are not built.
+- The x4 macro misses the 30 nV/rtHz noise stretch figure (31.5 nV/rtHz at ff_hot).
+- The supply-dip recovery and the model's long records are recorded for x16 only.

@@ -264,7 +264,9 @@ macros and the parallel CI.
        ``signoff/cocgain_x9.toml`` by double injection at every corner, and their ``bandwidth``
        rows at 500 kHz, with every block extracted and the drawn top level's wire loads; the
        blocks' own ``cc`` rows in ``signoff/cocgain_comp_x4.toml`` and
-       ``signoff/cocgain_comp_x9.toml``. Figures: PM_FIGURES.
+       ``signoff/cocgain_comp_x9.toml``. Figures: 66.7 deg (x4) and 66.4 deg (x9) at ff_hot, their worst corner, and 698 and
+       722 kHz at ss_cold. ``make crossed`` outside CI read at least 66.8 and 66.5 deg and 678
+       and 701 kHz at nine crossed corners (verification notes).
    * - E3
      - With only pbias off, XM6 can still sink from out, so vout drifts towards vss and the
        input pin draws microamps.

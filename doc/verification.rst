@@ -244,6 +244,31 @@ input pin draws 2.2 to 3.6 nA with en low, vout stays within 0.036 mV of it, and
 current with en low is at most 0.0011 nA (sf, 85 C). No binding row and no row of the project's
 own is missed at a crossed corner. The 1 MHz stretch row is missed at all nine.
 
+For x9 and x4 the benches that their own blocks bear on, loop and bandwidth for the compensation
+and gain for the array, ran at the same nine corners (``make crossed MACRO=cocgain_x9
+CROSSED_BENCHES="loop bandwidth gain"``, and the same for x4), every block extracted with each
+macro's drawn wire loads:
+
+=================  =====  ====  =====  =====  ====  =====
+Corner             x9                  x4
+-----------------  ------------------  ------------------
+\                  PM     BW    gain   PM     BW    gain
+                   deg    kHz   V/V    deg    kHz   V/V
+=================  =====  ====  =====  =====  ====  =====
+ss, 85 C, high     72.1   831   9.034  73.0   801   4.009
+ff, -40 C, low     70.1   1311  8.987  70.7   1272  3.995
+ff, -40 C, high    75.3   701   9.027  76.2   678   4.007
+ff, 85 C, low      66.5   1441  8.993  66.8   1398  3.997
+fs, -40 C          72.9   941   9.009  73.6   912   4.002
+fs, 85 C           70.0   1036  9.003  70.4   1004  4.000
+sf, 85 C           70.6   1133  8.997  71.3   1093  3.998
+tt, high R low C   70.0   1027  9.030  70.6   996   4.008
+tt, low R high C   72.3   1046  8.991  73.0   1011  3.996
+=================  =====  ====  =====  =====  ====  =====
+
+Every row is met at every crossing. The lowest margin is at ff, 85 C and 1.62 V, as at ff_hot,
+and the lowest bandwidth at ff, -40 C with high R and C.
+
 Run time
 --------
 
@@ -293,11 +318,36 @@ tree or of the one before it, against the 8.0 s recorded above, and the trim row
 took about 18 minutes of the earlier run. The change adds 12 wake-up runs (the short pulses), the whole
 macro's configuration and the extractions before the unit tests.
 
+Run time of the family
+^^^^^^^^^^^^^^^^^^^^^^
+
+The three macros' configurations and the two new top levels were run side by side by
+``tools/signoff_all.sh 5`` on this 8-core machine, after the block configurations had passed on
+their own. Each macro ran its benches on every core, so the load average stood near 30 and
+every run was slower than alone:
+
+========================  ==========  ==========  ================================
+Configuration             Wall (s)    CPU (s)     Verdict
+========================  ==========  ==========  ================================
+cocgain                   3147        9158        SIGNOFF PASS, its four faults too
+cocgain_x9                2985        7892        SIGNOFF PASS, its fault too
+cocgain_x4                2865        7405        SIGNOFF PASS
+cocgain_x9_top            76          107         SIGNOFF PASS
+cocgain_x4_top            74          108         SIGNOFF PASS
+========================  ==========  ==========  ================================
+
+The trim row takes 58 to 60% of each macro's bench time, the supply rejection bench about 10%
+and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 411 CPU
+minutes of the three macros need 51 minutes on 8 cores at best, so the family's CI is over the
+30-minute aim, and the aim stands in ``signoff/pending``. The bench changes of the design notes
+(CI time) cut a trim run from 11.0 s to 7.8 to 8.8 s alone and the Monte Carlo transient to
+40%, with the same figures.
+
 Not covered yet
 ---------------
 
-The 1 MHz supply rejection stretch row is missed and stands in ``signoff/pending`` with its best
-figure. The x4 and x9 macros are not built, and stand there too. The whole macro's row in
+The 1 MHz supply rejection stretch row of x16 and the noise stretch row of x4 are missed and
+stand in ``signoff/pending`` with their best figures, beside the CI time. The whole macro's row in
 ``signoff/cocgain_top.toml`` simulates a capacitance-only extraction. Magic's resistance
 extraction of the whole macro gives about 56,000 resistors, and one tt run of the function bench
 on it had not finished after several minutes, so it was stopped. The straps' resistance is

@@ -95,61 +95,67 @@ west edge against 20.2 um.
 
 ## Results
 
-Figures from `make signoff` on this tree, which runs `signoff run` on each configuration in
-signoff/ and ends SIGNOFF PASS for every one, the macro's last. All four blocks of the macro and
-the comparison network are simulated from their extracted layouts (capacitance, with the arrays'
-bus resistance computed from the drawn geometry), so signoff's table says "met" on every row.
-The wires between the blocks carry the drawn top level's loads (design/cocgain_wired.spice), and
-the whole macro, extracted, has its own gain row in signoff/cocgain_top.toml. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R,
-high C) unless the row names fewer.
+Figures from the sign-off run of this tree (`make signoff`), in which every configuration in
+signoff/ ends SIGNOFF PASS. Every block of each macro, and the comparison network, is simulated
+from its extracted layout (capacitance, with the arrays' bus resistance computed from the drawn
+geometry), so signoff's table says "met" on every row. The wires between the blocks carry each
+drawn top level's loads (design/MACRO_wired.spice), and each whole macro, extracted, has its own
+gain row (signoff/cocgain_top.toml, cocgain_x9_top.toml, cocgain_x4_top.toml). Each figure is
+the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot
+(1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R, high C), or the range over
+them, unless the row names fewer. G is the macro's gain.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Gain from power-up, typical (function_tt) | 15.84 to 16.16 V/V | 16.032 | tt |
-| Gain from power-up (function) | 15.84 to 16.16 V/V | 15.965 to 16.060 | all corners |
-| Gain at 1.62 V (gain) | 15.84 to 16.16 V/V | 15.965 to 16.060 | all corners |
-| Gain over 40 mismatch samples (gain_mismatch) | 15.84 to 16.16 V/V | 16.014 to 16.056 | tt, 1.62 V |
-| Gain sigma, equal-area / series network | stretch | 0.0113 / 0.0251 V/V | tt, 40 samples |
-| Sigma ratio (gain_sigma_ratio goal) | at least 1.6 | 2.23 | tt, 40 samples |
-| Offset sigma before trim | stretch | 0.237 mV | tt, 40 samples |
-| Offset after trim (offset_trimmed) | at most 2 mV | 0.336 mV | 16 samples, -40 and 85 C, 1.62 and 1.98 V |
-| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 49.8 dB | sf_cold |
-| Supply rejection at 1 MHz | stretch, 20 dB | 15.6 dB (missed) | sf_cold |
-| Supply current | at most 400 uA | 104.6 uA | tt |
-| Closed-loop bandwidth | at least 500 kHz | 873 kHz | ss_cold |
-| Loop phase margin, double injection | at least 55 deg | 64.3 deg | ff_hot |
-| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.29 us | ss_cold, 1 us ramp |
-| Input noise at 10 kHz | stretch, 30 nV/rtHz | 25.5 nV/rtHz | ff_hot |
-| Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | ff_hot |
-| Model's fitted open-loop gain (model_a0, own row) | at least 70 dB | 75.6 dB | ff_hot |
-| ADC acquisition to 0.22 mV (own stretch row) | no limit | 887 to 1085 ns | ff_hot slowest |
-| Distortion, 800 mVpp at 1 kHz (own row) | at most -74 dB | -81.8 dB | ff_hot |
-| Supply current with en low (own row) | at most 1 uA | 0.45 nA | ff_hot |
-| Input pin current with en low (own row) | at most 10 nA | 3.5 nA | ff_hot |
-| vout against the input pin with en low (own row) | at most 1 mV | 0.031 mV | ff_hot |
-| Wake-up to 0.22 mV after 1 us and 1 ms low, and from power-up (own row) | at most 10 us | 6.73 us | ss_cold, from power-up |
-| Wake-up after an en-low pulse of 20, 60 or 200 ns (own row) | at most 10 us | 5.56 us | ss_cold, 200 ns |
-| Kick current while en is low (own row) | at most 1 nA | 0.0007 nA | ff_hot |
-| Trim bench operating points that needed gmin stepping (own row) | 0 | 0 | every sample and point |
+| Row | Limit | cocgain (x16) | cocgain_x9 | cocgain_x4 |
+|---|---|---|---|---|
+| Gain from power-up, tt (function_tt) | G +- 1% | 16.032 | 9.014 | 4.003 |
+| Gain from power-up (function) | G +- 1% | 15.965 to 16.060 | 8.987 to 9.026 | 3.995 to 4.007 |
+| Gain at 1.62 V (gain) | G +- 1% | 15.965 to 16.060 | 8.987 to 9.026 | 3.995 to 4.007 |
+| Gain over 40 mismatch samples, tt, 1.62 V (gain_mismatch) | G +- 1% | 16.014 to 16.056 | 9.001 to 9.028 | 3.999 to 4.009 |
+| Whole macro extracted, from power-up (own row function_top) | G +- 1% | 15.967 to 16.061 | 8.985 to 9.025 | 3.995 to 4.006 |
+| Gain sigma, equal-area network, 40 samples | stretch | 0.0113 V/V | 0.0065 V/V | 0.0030 V/V |
+| Gain sigma of the series network, and the ratio (goal) | at least 1.6 | 0.0251 V/V, 2.23 | | |
+| Offset sigma before trim | stretch | 0.237 mV | 0.237 mV | 0.238 mV |
+| Offset after trim, 16 samples, -40 and 85 C, 1.62 and 1.98 V | at most 2 mV | 0.336 mV | 0.336 mV | 0.336 mV |
+| Supply rejection at 10 kHz, codes 0, 16, 31 | at least 40 dB | 49.8 dB | 54.4 dB | 60.4 dB |
+| Supply rejection at 1 MHz | stretch, 20 dB | 15.6 dB (missed) | 21.0 dB | 27.5 dB |
+| Supply current, tt | at most 400 uA | 104.6 uA | 104.6 uA | 104.6 uA |
+| Closed-loop bandwidth (ss_cold) | at least 500 kHz | 873 kHz | 722 kHz | 698 kHz |
+| Loop phase margin, double injection (ff_hot) | at least 55 deg | 64.3 deg | 66.4 deg | 66.7 deg |
+| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.29 us | 5.21 us | 5.01 us |
+| Input noise at 10 kHz (ff_hot) | stretch, 30 nV/rtHz | 25.5 | 27.2 | 31.5 (missed) |
+| Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | 0.011% | 0.020% |
+| Model's fitted open-loop gain (own row model_a0) | at least 70 dB | 75.6 dB | 74.1 dB | 72.2 dB |
+| ADC acquisition to 0.22 mV (own stretch row) | no limit | 1085 ns | 1428 ns | 1464 ns |
+| Distortion, 800 mVpp at 1 kHz (own row) | at most -74 dB | -81.8 dB | -87.0 dB | -88.1 dB |
+| Supply current with en low (own row) | at most 1 uA | 0.45 nA | 0.45 nA | 0.45 nA |
+| Input pin current with en low (own row) | at most 10 nA | 3.5 nA | 3.5 nA | 3.5 nA |
+| vout against the input pin with en low (own row) | at most 1 mV | 0.031 mV | 0.032 mV | 0.038 mV |
+| Wake-up after 1 us and 1 ms low, and from power-up (own row) | at most 10 us | 6.73 us | 6.65 us | 6.27 us |
+| Wake-up after an en-low pulse of 20, 60 or 200 ns (own row) | at most 10 us | 5.56 us | 5.41 us | 5.05 us |
+| Kick current while en is low (own row) | at most 1 nA | 0.0007 nA | 0.0007 nA | 0.0007 nA |
+| Trim bench operating points that needed gmin stepping (own row) | 0 | 0 | 0 | 0 |
 
 The drawn blocks also carry rows of their own, on their extracted layouts, and each
 configuration ends SIGNOFF PASS with no DRC error and an LVS match:
 
 | Configuration | Row | Limit | Figure |
 |---|---|---|---|
-| signoff/cocgain_opamp.toml | open-loop gain with the network and ADC on its output | at least 74 dB | 75.7 to 77.5 dB |
-| signoff/cocgain_rnet.toml | array ratio R_B / R_A | 16.31 to 16.46 | 16.402 at every corner |
+| signoff/cocgain_opamp.toml | open-loop gain with the x16 network and ADC on its output | at least 74 dB | 75.7 to 77.5 dB |
+| signoff/cocgain_rnet.toml | array ratio R_B / R_A | 16.31 to 16.46 | 16.402 to 16.403 |
+| signoff/cocgain_rnet_x9.toml | array ratio | 9.11 to 9.21 | 9.167 to 9.168 |
+| signoff/cocgain_rnet_x4.toml | array ratio | 4.02 to 4.07 | 4.049 at every corner |
+| signoff/cocgain_comp_x9.toml | added compensation, out to outb at 100 kHz | 2.32 to 3.14 pF | 2.43 (ff_hot) to 3.04 pF |
+| signoff/cocgain_comp_x4.toml | added compensation | 6.95 to 9.40 pF | 7.28 (ff_hot) to 9.13 pF |
 | signoff/cocgain_bias.toml | pbias unit current into a replica of its loads | 2.5 to 10 uA | 3.47 (ss_cold) to 6.69 uA (ff_hot) |
 | signoff/cocgain_trimdac.toml | smallest of the 31 code steps, 16 samples at tt | at least 0.5 LSB | 0.809 LSB |
 | signoff/cocgain_rnet_series16.toml | comparison network ratio | 16.04 to 16.38 | 16.212 at every corner |
-| signoff/cocgain_top.toml | the whole macro's gain from power-up, fully extracted, with its LEF checked | 15.84 to 16.16 V/V | 15.967 (sf_cold) to 16.061 (ss_cold) |
+| signoff/cocgain_top.toml, cocgain_x9_top.toml, cocgain_x4_top.toml | each whole macro's gain, fully extracted, with its LEF checked | G +- 1% | in the table above |
 
 The model row compares the Verilog-A model (model/cocgain.va, built by OpenVAF) with the
 transistors in the gain bench's fixture at each corner. The model bench fits every parameter of
-the model from transistor runs of the blocks at that corner. The one stretch row still missed
-(supply rejection at 1 MHz) is listed in `signoff/pending`, which CI prints, beside the parts
-not built yet: the x4 and x9 macros.
+the model, the gain among them (R_B and R_A), from transistor runs of each macro's blocks at
+that corner. The stretch rows still missed (supply rejection at 1 MHz for x16, noise for x4)
+and the CI time over its 30-minute aim are listed in `signoff/pending`, which CI prints.
 
 The figures of the project's own rows at every corner, and the records kept outside CI (300
 Monte Carlo samples, crossed corners, run times), are in doc/verification.rst. The datasheet
@@ -176,7 +182,7 @@ compare the Verilog view with the LEF and the wire loads with the extraction. `m
 builds the layouts, the model (`make model`) and the macros' decks (`make benches`) first. After
 a change to a top level, `make wires` writes each design/MACRO_wired.spice again from its
 extraction and strap record. While
-designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossed` runs each block's shortest bench at
+designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossed` (MACRO=cocgain_x4 for another macro) runs each block's shortest bench at
 the crossed corners outside CI (figures in doc/verification.rst), `make sigma` runs 300
 fixed-seed Monte Carlo samples and records both networks' sigmas and their ratio with its 95%
 interval in build/records, `make dip` records the recovery after supply dips at the four
