@@ -11,7 +11,6 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
 sys.path.insert(0, str(ROOT / "design"))
 
 from spice_session import Ngspice, SimulationError, batch  # noqa: E402

@@ -33,7 +33,7 @@ CADC adc 0 4p
 op
 let tstop = v(ramp)+60u
 
-* Steps of at most 20 ns, and of 100 ns under a millisecond ramp, whose slope is 500 times lower
+* Steps of at most 20 ns, and of 100 ns under a millisecond ramp, whose slope is a thousand times lower
 let tmax = 20n
 if v(ramp) > 100u
   let tmax = 100n

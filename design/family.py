@@ -1,6 +1,6 @@
-"""The cocgain family: what sets each macro apart. The benches are written for cocgain (x16);
-benches/variant.py writes each other macro's decks from them, and the command benches take the
-macro's name."""
+"""The cocgain family: what sets each macro apart. The decks are written for cocgain (x16);
+benches/variant.py writes each macro's decks from them, and the command benches take the macro's
+name."""
 from dataclasses import dataclass
 from typing import Optional
 

@@ -602,18 +602,26 @@ CI time
 - **Trim bench.** One run took 11.0 s alone at tt: 6.3 s in two loads of the deck (parsing and
   setting up 314 kit devices with their mismatch, 2.5 s each), 3.2 s in the 40 us start-up
   transient, 1.0 s in 17 operating points and 0.6 s in the held sweep. An operating point with
-  gmin stepping finds the running state in 0.8 s at tt and ss_cold (sixteen runs over the four
-  corners, every one running). The bench now starts from that point and keeps the transient for
+  gmin stepping finds the running state in 0.8 s alone at tt and ss_cold. In eight runs over
+  the four corners (two samples each, held at -40 C and 1.62 V) it found the running state every
+  time, and the reloaded deck's vout agreed with it within 1 nV. The bench now starts from that point and keeps the transient for
   the case where it is not the running state. A run then takes 7.8 s to 8.8 s alone, the codes
   and offsets are unchanged, and the stepping on the way to the running state is not counted in
   ``stepped_ops``. Loading the deck once only was not possible: ngspice starts every operating
   point from its junction guesses, and only nodesets, which need a reload, start it from the
-  running state.
+  running state. Nodesets held as parameters and set by ``alterparam`` need a ``reset``, which
+  took two thirds of the time of a reload, so that was not kept.
 - **Monte Carlo.** The gain is taken over one whole period after 200 us instead of two after
   1 ms, which is hundreds of the loop's time constants. Over two samples at tt every figure
-  agreed with the longer transient to the printed digits.
+  agreed with the longer transient to the printed digits, and the x16 sign-off's 40 samples
+  gave the range and sigma of the run before.
 - **Start-up.** The 1 ms supply ramp runs with 100 ns steps instead of 20 ns. Its figures at tt
   (reference and output settling times) agreed with the 20 ns run to the printed digits.
 - **Supply rejection.** The 1 MHz transients take most of the bench (about 30 of 50 s at tt).
   A 2 ns step in place of 1 ns saved 10% and moved the figures by up to 0.02 dB, so the bench
   was left as it was.
+- **Still over the aim.** With these changes the three macros' configurations took 441 CPU
+  minutes side by side in CI, and ``.ci/run`` 58 min 49 s in all (verification notes, Run
+  time), against the 30-minute aim. The trim row is 58 to 60% of each macro's bench time, and
+  two thirds of a trim run is the two loads of the extracted deck, which no option above
+  removes. The aim stays in ``signoff/pending``.

@@ -14,9 +14,9 @@ them in the same place.
 The gain network follows the equal-area rule of Lin and Geiger (Resistor Layout Techniques for
 Enhancing Yield in Ratio-Critical Monolithic Applications, section Optimal Area Partitioning).
 R_B is four unit cells in series and R_A four in parallel, so both have the same area and
-theta = 16 with sigma_theta = 2 K_p theta / sqrt(A_T). x9 uses three units a side and x4 two. R_B also carries a short segment of the
-same poly that makes up for the 100 Ohm of pad and package in front of R_A, so the ratio is 16
-from the pin, not from the macro's vin.
+theta = 16 with sigma_theta = 2 K_p theta / sqrt(A_T). x9 uses three units a side and x4 two.
+R_B also carries a short segment of the same poly that makes up for the 100 Ohm of pad and
+package in front of R_A, so the ratio is the gain from the pin, not from the macro's vin.
 
 The family's datasheet, with every figure of each gain, the trim procedure, the area and the
 minimum ADC sampling time, is [doc/datasheet.rst](doc/datasheet.rst).
@@ -73,8 +73,8 @@ minimum ADC sampling time, is [doc/datasheet.rst](doc/datasheet.rst).
 The four blocks of the macro take 46807 um2, and the macro with its straps 57603 um2. Its pins
 sit on the edges: vin at the south-west corner, entering from the west, vout on the east edge
 towards the ADC, vcm, en and trim4..trim0 on the south edge, and vdd and vss as metal 4 stripes
-across the macro. The MIM capacitors of the op-amp and the bias are metal 3 and metal 4
-keep-outs, which the LEF declares as obstructions. In cocgain_x4 and cocgain_x9 the DAC, the
+across the macro. The MIM capacitors of the op-amp, the bias and the compensation blocks
+are metal 3 and metal 4 keep-outs, which the LEF declares as obstructions. In cocgain_x4 and cocgain_x9 the DAC, the
 op-amp and the bias sit where they sit in cocgain, and the compensation block lies on its side
 above the array's head. Every pin has the same layer and rectangle in the three macros, except
 that vin's metal 3 in the LEF stops at its first via, 12.2 um (x4) and 14.2 um (x9) from the
@@ -170,28 +170,29 @@ Two commands on a fresh machine, from the repository's root:
 
 | Job | Command |
 |---|---|
-| Main job: the whole macro's sign-off run | `make deps signoff` |
+| Main job: the sign-off run of every macro and block | `make deps signoff` |
 | Tests: unit tests, then the sign-off run | `make deps test` |
 
 `make signoff` runs every configuration in signoff/ four at a time, each with its own
-build/signoff/NAME and log in build/signoff/logs, and then prints each one's wall and CPU time
-and its verdict, the x16 macro's last. `.ci/run` installs what it uses and calls `make test`. `make layout` builds every block from its
-script into build/layout and then the whole macro, with its GDS in build/gds and its LEF in
-build/lef. The unit tests first extract the macro and its blocks (`make extract`), because they
-compare the Verilog view with the LEF and the wire loads with the extraction. `make signoff`
-builds the layouts, the model (`make model`) and the macros' decks (`make benches`) first. After
-a change to a top level, `make wires` writes each design/MACRO_wired.spice again from its
-extraction and strap record. While
-designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossed` (MACRO=cocgain_x4 for another macro) runs each block's shortest bench at
-the crossed corners outside CI (figures in doc/verification.rst), `make sigma` runs 300
-fixed-seed Monte Carlo samples and records both networks' sigmas and their ratio with its 95%
-interval in build/records, `make dip` records the recovery after supply dips at the four
-corners in build/records/dip, and `make pictures` redraws
-the layout pictures in doc/ from the GDS. `make records` runs the model bench at tt and then
-the model's long records (offset at every code over temperature, supply rejection against
-frequency, gain against source resistance) into build/records. `make datasheet` draws the
-datasheet's plots in doc/ from the last sign-off run and those records, with matplotlib, which
-it installs.
+build/signoff/NAME and its log in build/signoff/logs, and then prints each one's wall and CPU
+time and its verdict, the x16 macro's last. It builds the layouts, the model (`make model`) and
+the macros' decks (`make benches`) first. `.ci/run` installs what it uses and calls `make test`.
+`make layout` builds every block from its script into build/layout and then the three macros,
+with their GDS in build/gds and their LEF in build/lef. The unit tests first extract the macros
+and their blocks (`make extract`), because they compare the Verilog views with the LEFs and the
+wire loads with the extractions. After a change to a top level, `make wires` writes each
+design/MACRO_wired.spice again from its extraction and strap record.
+
+While designing, `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make
+crossed` (with MACRO=cocgain_x4 for another macro) runs each block's shortest bench at the
+crossed corners outside CI (figures in doc/verification.rst). `make sigma` runs 300 fixed-seed
+Monte Carlo samples and records both networks' sigmas and their ratio with its 95% interval in
+build/records, `make dip` records the recovery after supply dips at the four corners in
+build/records/dip, and `make pictures` redraws the layout pictures in doc/ from the GDS. `make
+records` runs the model bench at tt and then the model's long records (offset at every code over
+temperature, supply rejection against frequency, gain against source resistance) into
+build/records. `make datasheet` draws the datasheet's plots in doc/ from the last sign-off run
+and those records, with matplotlib, which it installs.
 
 The project needs these tools on the machine:
 
@@ -203,7 +204,7 @@ The project needs these tools on the machine:
 - OpenVAF, which compiles the Verilog-A model (`make model`).
 - Magic 8.3 and Netgen, which build and check the layouts, and the klayout module of
   `$PYTHON_EXE` for the layout pictures.
-- Icarus Verilog and Yosys, which the unit tests use to read the Verilog view.
+- Icarus Verilog and Yosys, which the unit tests use to read the Verilog views.
 - Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
 
 ## One deck for three gains
