@@ -16,14 +16,26 @@ deps:
 unit: extract
 	$(PYTHON) -m pytest -q tests
 
-# Each leaf script writes its cell, the generated device cells and the GDS into build/layout.
-# layout/cocgain.tcl runs last, because it places the built blocks. It draws the three macros
-# and writes each one's GDS into build/gds and its LEF into build/lef.
-LEAF_SCRIPTS := $(filter-out layout/cocgain.tcl,$(wildcard layout/*.tcl))
+# Every drawn cell as SCRIPT:CELL. Each one is drawn and written in a Magic process of its own,
+# with CELL naming it to a script that draws several, because a second gds write in one process
+# writes the device cells that the first one wrote without their rpm layer. A block's script
+# writes its cell, the generated device cells and the GDS into build/layout. The macros come
+# last, because layout/cocgain.tcl places the built blocks, and each one's GDS goes into
+# build/gds and its LEF into build/lef.
+DRAWN := cocgain_bias:cocgain_bias cocgain_opamp:cocgain_opamp cocgain_trimdac:cocgain_trimdac \
+	cocgain_rnet_series16:cocgain_rnet_series16 \
+	cocgain_rnet:cocgain_rnet cocgain_rnet:cocgain_rnet_x4 cocgain_rnet:cocgain_rnet_x9 \
+	cocgain_comp:cocgain_comp_x4 cocgain_comp:cocgain_comp_x9 \
+	cocgain:cocgain cocgain:cocgain_x4 cocgain:cocgain_x9
+DRAWN_CELLS := $(foreach item,$(DRAWN),$(lastword $(subst :, ,$(item))))
+
+# Magic exits 0 after an error in a script named on its command line, so the script is sourced
+# under catch instead.
 layout:
 	mkdir -p build/layout build/gds build/lef
-	for script in $(LEAF_SCRIPTS) layout/cocgain.tcl; do \
-		(cd build/layout && $(MAGIC) ../../$$script </dev/null) || exit 1; \
+	for item in $(DRAWN); do \
+		(cd build/layout && echo 'if {[catch {source ../../layout/'$${item%%:*}'.tcl} message]} {puts stderr $$message; exit 1}' | \
+			CELL=$${item#*:} $(MAGIC)) || exit 1; \
 	done
 
 # Each macro's decks, written from the decks in benches/ for the macro that the configuration's
@@ -77,12 +89,9 @@ datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot_datasheet.py
 
-# The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py. One script,
-# layout/cocgain_comp.tcl, draws both compensation blocks, and layout/cocgain.tcl all three macros.
-LAYOUT_CELLS := $(filter-out cocgain_comp,$(basename $(notdir $(wildcard layout/*.tcl)))) \
-	cocgain_comp_x4 cocgain_comp_x9 cocgain_x4 cocgain_x9
+# The layout pictures in doc/ are drawn from the GDS by doc/plot_layout.py
 pictures: layout
-	for cell in $(LAYOUT_CELLS); do \
+	for cell in $(DRAWN_CELLS); do \
 		$(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; \
 	done
 

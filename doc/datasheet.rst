@@ -65,8 +65,9 @@ every block's configuration), each ending SIGNOFF PASS. In that run every block 
 block) and the comparison network are simulated from their extracted layouts, with the arrays'
 bus resistance from the drawn geometry, so the view column says "extracted". The wires between
 the blocks carry the loads of each macro's drawn top level (capacitance from its extraction,
-resistance from its straps), and each whole macro is also simulated extracted in one piece
-(``signoff run signoff/cocgain_top.toml``, ``cocgain_x9_top.toml`` and ``cocgain_x4_top.toml``).
+resistance from its straps), and each whole macro is also simulated in one piece, extracted
+from the GDS that ships (``signoff run signoff/cocgain_top.toml``, ``cocgain_x9_top.toml``
+and ``cocgain_x4_top.toml``).
 Each cell gives the range over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot
 (1.98 V, 85 C) and sf_cold (sf, 1.62 V, -40 C), or the worst of them where the limit is one-sided.
 G is the macro's gain. The plots are drawn by ``doc/plot_datasheet.py`` (``make datasheet``)

@@ -308,8 +308,8 @@ bias sits upside down over the op-amp's east half. The macro is 242.14 x 237.89 
   reaches inp from below Cc.
 - **Device cells rewritten off grid.** ``writeall force`` rewrote the leaf blocks' generated
   device cells that had not been read yet without their fine grid, rounding them to 0.01 um,
-  and DRC failed inside the blocks. The script expands the whole macro before it writes, and the
-  rewritten leaf cells then equal the leaf scripts' own output.
+  and DRC failed inside the blocks. The script now saves the macro cell alone, so the blocks'
+  .mag files stay as their own scripts wrote them.
 - **Thin ports.** Several leaf ports are 0.23 um strips of metal 1, too narrow for a via (the
   bias's vdd and vss, the DAC's vdd, pbias and vcm, the array's vss). The script carries each one
   out to a landing beside its block.
@@ -546,10 +546,8 @@ Top levels
 ^^^^^^^^^^
 
 ``layout/cocgain.tcl`` draws the three macros through one procedure that takes the macro's
-array and compensation block. Each macro reads its own blocks just before it is drawn, and x16
-is drawn first: a MIM device cell that the x9 block shares with the op-amp otherwise changed the
-order of cells in the x16 GDS. The x16 cell, its strap record, LEF and extraction came out
-identical to those of the former script.
+array and compensation block, one macro a Magic process. The x16 cell, its strap record, LEF
+and extraction came out identical to those of the former script.
 
 - **Same outline and pins.** The DAC, the op-amp and the bias sit where they sit in x16, placed
   from the x16 array's width even when a narrower array is drawn, so every pin keeps its layer
@@ -566,6 +564,21 @@ identical to those of the former script.
   op-amp's out port, off the vout pin's path.
 - **DRC.** The first x4 layout failed DRC on the metal 3 enclosure of a via2 in the compensation
   block's vss stack. Fix: that column is 1.6 um wide.
+- **Plain poly in the x4 and x9 GDS.** The three arrays were drawn in one Magic process, and
+  the three macros in another. Every ``gds write`` after the first in a process wrote the device
+  cells that an earlier one had written without rpm (86/20). The x4 and x9 arrays' units and
+  dummies, and in the x4 and x9 macros also the bias resistor and the op-amp's Rz, then
+  extracted as res_generic_po, and LVS of those four files failed. Their .mag files
+  were right, and the configurations named the .mag, from which signoff writes its own GDS in a
+  fresh process, so DRC, LVS and the benches never saw the shipped files. Fix: ``make layout``
+  draws and writes every cell in a Magic process of its own (CELL names it to the scripts that
+  draw several), the configurations of kind analog judge the shipped GDS, and
+  ``tests/test_shipped_gds.py`` checks rpm over every resistor body and one content for each
+  cell name across the files. The x16 files and every .mag, LEF and strap record came out as
+  before, and the x4 and x9 files differ from the old ones only by the added rpm. The macro
+  script no longer rewrites the blocks it loads, because the x4 and x9 processes load the x16
+  array for its outline without placing it, and ``writeall force`` then wrote its pad segment
+  at 0.01 um.
 
 ==============================  ======  ======  ======
 Wire, from the wired netlists   x16     x9      x4

@@ -338,3 +338,23 @@ supply dips, at ss_cold, sf_cold, tt and ff_hot.
      - low
      - Every fingered device of the bias schematic carries its drawn ``nf``.
      - The bias bench on the schematic and extracted, both figures in the design notes.
+
+Shipped files
+-------------
+
+The GDS files that ``make layout`` writes were read after the family landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The x9 and x4 GDS lacked rpm over most resistor bodies, which extracted as plain poly.
+     - high
+     - Every cell is drawn and written in its own Magic process.
+     - LVS on the shipped GDS, and ``tests/test_shipped_gds.py``.

@@ -1,7 +1,7 @@
 Verification
 ============
 
-CI runs ``.ci/run``, which installs numpy, scipy and pytest, prints ``signoff/pending`` and
+CI runs ``.ci/run``, which installs numpy, scipy, pytest and klayout, prints ``signoff/pending`` and
 calls ``make test``: the unit tests, then ``make signoff``. That target builds every layout from
 its Magic script (``make layout``), the Verilog-A model with OpenVAF (``make model``) and each
 macro's decks (``make benches``), and runs ``signoff run`` on every configuration in
@@ -77,6 +77,11 @@ What the sign-off run covers
   and extraction of the compensation blocks, and their capacitance from out to outb at 100 kHz
   (6.95 to 9.40 pF and 2.32 to 3.14 pF, 15% either side of the extracted tt value).
 
+Every configuration of kind analog judges the GDS that ``make layout`` ships:
+build/layout/CELL.gds for a block and build/gds/MACRO.gds for a macro. The macro-level
+configurations of kind models extract their blocks from the .mag files, which the same Magic
+process writes together with the block's GDS.
+
 The startup, powerdown and wakeup benches read device currents (the kick, the reference's leg)
 on the extracted bias, so they run as command benches through ``benches/deck_currents.py``,
 which finds each schematic device among the extracted ones by its terminal nets.
@@ -103,7 +108,11 @@ garbled lines. ``tests/test_generated.py`` holds each opened copy of a macro equ
 but for the loop bench's break. ``tests/test_variant.py`` runs the deck writer on a deck of the
 family (its includes, cells, gain and x16-only lines) and on decks that cannot serve a macro,
 and ``tests/test_family.py`` holds each macro's configuration and netlists to its own array and
-compensation block. ``tests/test_model_bench.py`` runs the
+compensation block. ``tests/test_shipped_gds.py`` reads the GDS of every configuration of kind
+analog and fails on poly resistor body (66/13) outside rpm (86/20), because every resistor of
+the design is a res_high_po, and on a cell name that stands for two different contents across
+those files. It also runs both checks on small layouts with and without rpm.
+``tests/test_model_bench.py`` runs the
 model bench's fits on synthetic responses with known parameters (both signs, poor starts first
 and last, too few points), its nodal supply equation against an independent solve, the offset
 fit with its temperatures in either order, and the compiled model itself in ngspice against its

@@ -513,22 +513,19 @@ proc macro_cell {name network compensation} {
     close $fd
     puts [format "%s: %.3f x %.3f um, %.0f um2" $name $macro_east $macro_top [expr {$macro_east * $macro_top}]]
 
-    # The blocks' device cells are read before writeall rewrites them, or they would be written
-    # half read, on the wrong grid
-    select top cell
-    expand
+    # Only the macro is saved. writeall would also rewrite the blocks that were loaded but not
+    # placed (cocgain_rnet in x4 and x9), with their device cells half read, on the wrong grid.
     save $name
-    writeall force
     gds write ../gds/$name.gds
     lef write ../lef/$name -hide
 }
 
 # FAMILY
-foreach {name network compensation} {
-    cocgain     cocgain_rnet    ""
-    cocgain_x4  cocgain_rnet_x4 cocgain_comp_x4
-    cocgain_x9  cocgain_rnet_x9 cocgain_comp_x9
-} {
-    macro_cell $name $network $compensation
+# make layout names one macro in CELL for each Magic process
+set family {
+    cocgain     {cocgain_rnet    ""}
+    cocgain_x4  {cocgain_rnet_x4 cocgain_comp_x4}
+    cocgain_x9  {cocgain_rnet_x9 cocgain_comp_x9}
 }
+macro_cell $::env(CELL) {*}[dict get $family $::env(CELL)]
 quit -noprompt

@@ -117,6 +117,11 @@ proc comp_cell {cell units length} {
     gds write $cell
 }
 
-comp_cell cocgain_comp_x4 3 26
-comp_cell cocgain_comp_x9 1 16.5
+# BLOCKS
+# make layout names one block in CELL for each Magic process
+set blocks {
+    cocgain_comp_x4 {3 26}
+    cocgain_comp_x9 {1 16.5}
+}
+comp_cell $::env(CELL) {*}[dict get $blocks $::env(CELL)]
 quit -noprompt

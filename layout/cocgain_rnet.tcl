@@ -187,9 +187,12 @@ proc rnet_array {cell row trim_length} {
 }
 
 # ARRAYS
-# Each XRC length is its schematic's.
-rnet_array cocgain_rnet {D A B B A A B B A D} 15.95
-rnet_array cocgain_rnet_x4 {D A B B A D} 2.9
-rnet_array cocgain_rnet_x9 {D A B B A A B D} 8.3
+# Each XRC length is its schematic's. make layout names one array in CELL for each Magic process.
+set arrays {
+    cocgain_rnet    {{D A B B A A B B A D} 15.95}
+    cocgain_rnet_x4 {{D A B B A D} 2.9}
+    cocgain_rnet_x9 {{D A B B A A B D} 8.3}
+}
+rnet_array $::env(CELL) {*}[dict get $arrays $::env(CELL)]
 
 quit -noprompt

@@ -99,11 +99,11 @@ Figures from the sign-off run of this tree (`make signoff`), in which every conf
 signoff/ ends SIGNOFF PASS. Every block of each macro, and the comparison network, is simulated
 from its extracted layout (capacitance, with the arrays' bus resistance computed from the drawn
 geometry), so signoff's table says "met" on every row. The wires between the blocks carry each
-drawn top level's loads (design/MACRO_wired.spice), and each whole macro, extracted, has its own
-gain row (signoff/cocgain_top.toml, cocgain_x9_top.toml, cocgain_x4_top.toml). Each figure is
-the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ff_hot
-(1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V, -40 C, low R, high C), or the range over
-them, unless the row names fewer. G is the macro's gain.
+drawn top level's loads (design/MACRO_wired.spice), and each whole macro, extracted from the GDS
+that ships, has its own gain row (signoff/cocgain_top.toml, cocgain_x9_top.toml,
+cocgain_x4_top.toml). Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C), ff_hot (1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
+-40 C, low R, high C), or the range over them, unless the row names fewer. G is the macro's gain.
 
 | Row | Limit | cocgain (x16) | cocgain_x9 | cocgain_x4 |
 |---|---|---|---|---|
@@ -205,7 +205,8 @@ The project needs these tools on the machine:
 - Magic 8.3 and Netgen, which build and check the layouts, and the klayout module of
   `$PYTHON_EXE` for the layout pictures.
 - Icarus Verilog and Yosys, which the unit tests use to read the Verilog views.
-- Python 3.11 with numpy, scipy and pytest (`make deps` installs them from PyPI).
+- Python 3.11 with numpy, scipy, pytest and klayout (`make deps` installs them from PyPI). The
+  unit tests read the shipped GDS with klayout.
 
 ## One deck for three gains
 
