@@ -345,36 +345,36 @@ cocgain_x9_top            76          107         SIGNOFF PASS
 cocgain_x4_top            74          108         SIGNOFF PASS
 ========================  ==========  ==========  ================================
 
-A fresh clone of this tree (commit 15f9f7c) with an empty HOME and the shared folder beside it
-passed ``.ci/run`` in 58 min 49 s of wall time on 8 cores (452 min of CPU): 972 unit tests, the
-layouts with the three macros, the eleven extractions of the wire check, the model build, then
-the fifteen sign-off runs four at a time, all ending SIGNOFF PASS, with x16's printed last. Every
-figure in values.csv of the five configurations above equals that of the run above. The times
-that ``tools/signoff_all.sh`` printed:
+A fresh clone of this tree (commit 596aa28) with an empty HOME and the shared folder beside it
+passed ``.ci/run`` in 59 min 35 s of wall time on 8 cores (``nproc`` 8, 453 min of CPU, user
+plus system): 988 unit tests, the layouts with the three macros, the eleven extractions of the
+wire check, the model build, then the fifteen sign-off runs four at a time, all ending SIGNOFF
+PASS, with x16's printed last. The three top levels judged the GDS that ``make layout`` wrote.
+The times that ``tools/signoff_all.sh`` printed:
 
 ========================  ==========  ==========
 Configuration             Wall (s)    CPU (s)
 ========================  ==========  ==========
-cocgain                   3456        9773
-cocgain_x9                3294        8566
-cocgain_x4                3194        8112
-cocgain_top               136         128
-cocgain_x4_top            135         128
-cocgain_x9_top            134         116
-cocgain_rnet              76          31
-cocgain_trimdac           60          44
-cocgain_opamp             53          37
-cocgain_rnet_x9           52          21
-cocgain_rnet_x4           45          18
-cocgain_rnet_series16     42          19
-cocgain_comp_x4           36          17
-cocgain_comp_x9           35          16
-cocgain_bias              11          20
+cocgain                   3484        10082
+cocgain_x9                3277        8541
+cocgain_x4                3102        7892
+cocgain_x9_top            127         133
+cocgain_top               119         119
+cocgain_x4_top            115         123
+cocgain_rnet              96          39
+cocgain_opamp             60          41
+cocgain_rnet_x9           42          18
+cocgain_trimdac           41          35
+cocgain_rnet_series16     37          18
+cocgain_comp_x9           31          13
+cocgain_rnet_x4           30          16
+cocgain_comp_x4           18          14
+cocgain_bias              10          18
 ========================  ==========  ==========
 
 The small configurations ran beside the three macros and were done within their first
 minutes, so the three macros set the total. The trim row takes 58 to 60% of each macro's bench time, the supply rejection bench about 10%
-and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 441 CPU
+and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 442 CPU
 minutes of the three macros in CI need 55 minutes on 8 cores at best, so the family's CI is over
 the 30-minute aim, and the aim stands in ``signoff/pending``. The bench changes of the design notes
 (CI time) cut a trim run from 11.0 s to 7.8 to 8.8 s alone and the Monte Carlo transient to
