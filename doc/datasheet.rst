@@ -74,40 +74,40 @@ G is the macro's gain. The plots are drawn by ``doc/plot_datasheet.py`` (``make 
 from the x16 run's outputs, the family plot from all three, and from ``make records``, and each
 says whether it shows the model.
 
-========================================  ===============  ===============  ===============  ===============  =========
-Figure                                    Limit            cocgain (x16)    cocgain_x9       cocgain_x4       View
-========================================  ===============  ===============  ===============  ===============  =========
-Gain at 1 kHz, 1.62 V (V/V)               G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
-Gain from power-up (V/V)                  G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
-Gain, whole macro extracted (V/V)         G +- 1%          15.967, 16.061   8.985, 9.025     3.995, 4.006     extracted
-Gain, 40 mismatch samples, tt (V/V)       G +- 1%          16.014, 16.056   9.001, 9.028     3.999, 4.009     extracted
-Gain sigma, equal-area network (V/V)      none             0.0113           0.0065           0.0030           extracted
-Gain sigma, 16-series network (V/V)       none             0.0251                                             extracted
-Sigma ratio, series / equal-area          at least 1.6     2.23                                               extracted
-Offset sigma before trim (mV)             none             0.237            0.237            0.238            extracted
-Offset after trim (mV)                    at most 2        0.336            0.336            0.336            extracted
-Supply rejection, 10 kHz (dB)             at least 40      49.8             54.4             60.4             extracted
-Supply rejection, 1 MHz (dB)              stretch, 20      15.6 (missed)    21.0             27.5             extracted
-Supply current, tt (uA)                   at most 400      104.6            104.6            104.6            extracted
-Supply current, en low (nA)               at most 1000     0.45             0.45             0.45             extracted
-Input pin current, en low (nA)            at most 10       3.5              3.5              3.5              extracted
-Wake-up to 0.22 mV (us)                   at most 10       6.73             6.65             6.27             extracted
-Wake-up after a short en pulse (us)       at most 10       5.56             5.41             5.05             extracted
-Recovery after a supply dip (us)          none             11.3                                               extracted
-Closed-loop bandwidth (kHz)               at least 500     873              722              698              extracted
-Loop phase margin (deg)                   at least 55      64.3             66.4             66.7             extracted
-Distortion, 800 mVpp at 1 kHz (dB)        at most -74      -81.8            -87.0            -88.1            extracted
-Start-up settling, 1 us ramp (us)         at most 20       5.29             5.21             5.01             extracted
-Input noise, 10 kHz (nV/rtHz)             stretch, 30      25.5             27.2             31.5 (missed)    extracted
-ADC acquisition to 0.22 mV (ns)           none             1085             1428             1464             extracted
-Op-amp open-loop gain (dB)                at least 74      75.7                                               extracted
-Array ratio R_B / R_A                     own band         16.402, 16.403   9.167, 9.168     4.049, 4.049     extracted
-Added compensation (pF)                   own band                          2.43, 3.04       7.28, 9.13       extracted
-Model gain against transistors (%)        at most 0.2      0.011            0.011            0.020            model
-Model's fitted open-loop gain (dB)        at least 70      75.6             74.1             72.2             model
-Area (um2)                                60,000           57603            57603            57603            drawn
-Minimum ADC sampling time, 12 bits (us)                    1.1              1.45             1.5
-========================================  ===============  ===============  ===============  ===============  =========
+==========================================  ===============  ===============  ===============  ===============  =========
+Figure                                      Limit            cocgain (x16)    cocgain_x9       cocgain_x4       View
+==========================================  ===============  ===============  ===============  ===============  =========
+Gain at 1 kHz, 1.62 V (V/V)                 G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
+Gain from power-up (V/V)                    G +- 1%          15.965, 16.060   8.987, 9.026     3.995, 4.007     extracted
+Gain, whole macro extracted (V/V)           G +- 1%          15.967, 16.061   8.985, 9.025     3.995, 4.006     extracted
+Gain, 40 mismatch samples, tt (V/V)         G +- 1%          16.014, 16.056   9.001, 9.028     3.999, 4.009     extracted
+Gain sigma, equal-area network (V/V)        none             0.0113           0.0065           0.0030           extracted
+Gain sigma, 16-series network (V/V)         none             0.0251                                             extracted
+Sigma ratio, series / equal-area            at least 1.6     2.23                                               extracted
+Offset sigma before trim (mV)               none             0.237            0.237            0.238            extracted
+Offset after trim (mV)                      at most 2        0.336            0.336            0.336            extracted
+Supply rejection, 10 kHz (dB)               at least 40      49.8             54.4             60.4             extracted
+Supply rejection, 1 MHz (dB)                stretch, 20      15.6 (missed)    21.0             27.5             extracted
+Supply current, tt (uA)                     at most 400      104.6            104.6            104.6            extracted
+Supply current, en low (nA)                 at most 1000     0.45             0.45             0.45             extracted
+Input pin current, en low (nA)              at most 10       3.5              3.5              3.5              extracted
+Wake-up to 0.22 mV (us)                     at most 10       6.73             6.65             6.27             extracted
+Wake-up after a short en pulse (us)         at most 10       5.56             5.41             5.05             extracted
+Recovery after a supply dip (us)            none             11.3                                               extracted
+Closed-loop bandwidth (kHz)                 at least 500     873              722              698              extracted
+Loop phase margin (deg)                     at least 55      64.3             66.4             66.7             extracted
+Distortion, 800 mVpp at 1 kHz (dB)          at most -74      -81.8            -87.0            -88.1            extracted
+Start-up settling to 5 mV, 1 us ramp (us)   at most 20       5.29             5.21             5.01             extracted
+Input noise, 10 kHz (nV/rtHz)               stretch, 30      25.5             27.2             31.5 (missed)    extracted
+ADC acquisition to 0.22 mV (ns)             none             1085             1428             1464             extracted
+Op-amp open-loop gain (dB)                  at least 74      75.7                                               extracted
+Array ratio R_B / R_A                       own band         16.402, 16.403   9.167, 9.168     4.049, 4.049     extracted
+Added compensation (pF)                     own band                          2.43, 3.04       7.28, 9.13       extracted
+Model gain against transistors (%)          at most 0.2      0.011            0.011            0.020            model
+Model's fitted open-loop gain (dB)          at least 70      75.6             74.1             72.2             model
+Area (um2)                                  60,000           57603            57603            57603            drawn
+Minimum ADC sampling time, 12 bits (us)                      1.1              1.45             1.5
+==========================================  ===============  ===============  ===============  ===============  =========
 
 Notes on the table:
 

@@ -121,7 +121,7 @@ cocgain_x4_top.toml). Each figure is the worst over the corners tt (1.8 V, 27 C)
 | Supply current, tt | at most 400 uA | 104.6 uA | 104.6 uA | 104.6 uA |
 | Closed-loop bandwidth (ss_cold) | at least 500 kHz | 873 kHz | 722 kHz | 698 kHz |
 | Loop phase margin, double injection (ff_hot) | at least 55 deg | 64.3 deg | 66.4 deg | 66.7 deg |
-| Start-up settling, 1 us and 1 ms ramps | at most 20 us | 5.29 us | 5.21 us | 5.01 us |
+| Start-up settling to 5 mV, 1 us and 1 ms ramps | at most 20 us | 5.29 us | 5.21 us | 5.01 us |
 | Input noise at 10 kHz (ff_hot) | stretch, 30 nV/rtHz | 25.5 | 27.2 | 31.5 (missed) |
 | Model gain against transistors (model_agreement) | at most 0.2% | 0.011% | 0.011% | 0.020% |
 | Model's fitted open-loop gain (own row model_a0) | at least 70 dB | 75.6 dB | 74.1 dB | 72.2 dB |
