@@ -633,8 +633,8 @@ CI time
 - **Supply rejection.** The 1 MHz transients take most of the bench (about 30 of 50 s at tt).
   A 2 ns step in place of 1 ns saved 10% and moved the figures by up to 0.02 dB, so the bench
   was left as it was.
-- **Still over the aim.** With these changes the three macros' configurations took 442 CPU
-  minutes side by side in CI, and ``.ci/run`` 59 min 35 s in all (verification notes, Run
+- **Still over the aim.** With these changes the three macros' configurations took 511 CPU
+  minutes side by side in CI, and ``.ci/run`` 68 min 19 s in all (verification notes, Run
   time), against the 30-minute aim. The trim row is 58 to 60% of each macro's bench time, and
   two thirds of a trim run is the two loads of the extracted deck, which no option above
   removes. The aim stays in ``signoff/pending``.

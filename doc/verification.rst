@@ -345,37 +345,39 @@ cocgain_x9_top            76          107         SIGNOFF PASS
 cocgain_x4_top            74          108         SIGNOFF PASS
 ========================  ==========  ==========  ================================
 
-A fresh clone of this tree (commit 596aa28) with an empty HOME and the shared folder beside it
-passed ``.ci/run`` in 59 min 35 s of wall time on 8 cores (``nproc`` 8, 453 min of CPU, user
+A fresh clone of this tree (commit 1e9e1ad) with an empty HOME and the shared folder beside it
+passed ``.ci/run`` in 68 min 19 s of wall time on 8 cores (``nproc`` 8, 525 min of CPU, user
 plus system): 988 unit tests, the layouts with the three macros, the eleven extractions of the
 wire check, the model build, then the fifteen sign-off runs four at a time, all ending SIGNOFF
 PASS, with x16's printed last. The three top levels judged the GDS that ``make layout`` wrote.
-The times that ``tools/signoff_all.sh`` printed:
+The tree differs from that of the run before it (commit 596aa28, 59 min 35 s and 453 min of
+CPU) in two documents only, so both ran the same benches. The times that
+``tools/signoff_all.sh`` printed:
 
 ========================  ==========  ==========
 Configuration             Wall (s)    CPU (s)
 ========================  ==========  ==========
-cocgain                   3484        10082
-cocgain_x9                3277        8541
-cocgain_x4                3102        7892
-cocgain_x9_top            127         133
-cocgain_top               119         119
-cocgain_x4_top            115         123
-cocgain_rnet              96          39
-cocgain_opamp             60          41
-cocgain_rnet_x9           42          18
-cocgain_trimdac           41          35
-cocgain_rnet_series16     37          18
-cocgain_comp_x9           31          13
-cocgain_rnet_x4           30          16
-cocgain_comp_x4           18          14
-cocgain_bias              10          18
+cocgain                   4013        11369
+cocgain_x9                3814        9907
+cocgain_x4                3695        9395
+cocgain_top               162         167
+cocgain_x4_top            162         170
+cocgain_x9_top            157         164
+cocgain_rnet              91          37
+cocgain_trimdac           62          50
+cocgain_rnet_x9           50          22
+cocgain_opamp             39          31
+cocgain_rnet_series16     39          18
+cocgain_rnet_x4           38          19
+cocgain_comp_x9           25          11
+cocgain_comp_x4           15          12
+cocgain_bias              9           17
 ========================  ==========  ==========
 
 The small configurations ran beside the three macros and were done within their first
 minutes, so the three macros set the total. The trim row takes 58 to 60% of each macro's bench time, the supply rejection bench about 10%
-and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 442 CPU
-minutes of the three macros in CI need 55 minutes on 8 cores at best, so the family's CI is over
+and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 511 CPU
+minutes of the three macros in CI need 64 minutes on 8 cores at best, so the family's CI is over
 the 30-minute aim, and the aim stands in ``signoff/pending``. The bench changes of the design notes
 (CI time) cut a trim run from 11.0 s to 7.8 to 8.8 s alone and the Monte Carlo transient to
 40%, with the same figures.
