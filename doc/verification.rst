@@ -374,13 +374,15 @@ cocgain_comp_x4           15          12
 cocgain_bias              9           17
 ========================  ==========  ==========
 
-The small configurations ran beside the three macros and were done within their first
-minutes, so the three macros set the total. The trim row takes 58 to 60% of each macro's bench time, the supply rejection bench about 10%
-and the Monte Carlo bench 17% for x16 (two amplifiers a sample) and 6% for x4. The 511 CPU
-minutes of the three macros in CI need 64 minutes on 8 cores at best, so the family's CI is over
-the 30-minute aim, and the aim stands in ``signoff/pending``. The bench changes of the design notes
-(CI time) cut a trim run from 11.0 s to 7.8 to 8.8 s alone and the Monte Carlo transient to
-40%, with the same figures.
+The small configurations ran beside the three macros and were done within their first minutes,
+so the three macros set the total. The trim row takes 58 to 60% of each macro's bench time, the
+supply rejection bench about 10% and the Monte Carlo bench 17% for x16 (two amplifiers a sample)
+and 6% for x4. The 511 CPU minutes of the three macros in CI need 64 minutes on 8 cores at best,
+and the 525 CPU minutes of the whole run would need 263 minutes on a 2-core machine, over CI's
+120-minute cap (no run on 2 cores was made). The family's CI is over the 30-minute aim, and the
+aim stands in ``signoff/pending``. The bench changes of the design notes (CI time) cut a trim
+run from 11.0 s to 7.8 to 8.8 s alone and the Monte Carlo transient to 40%, with the same
+figures.
 
 Not covered yet
 ---------------
